@@ -1,0 +1,231 @@
+# ------------------------------------------------------------------
+# measure.py  RF figures from ngspice output files
+# ------------------------------------------------------------------
+import math
+import pathlib
+
+import numpy as np
+import skrf
+
+BOLTZMANN = 1.380649e-23
+T0_KELVIN = 290.0
+BAND_HZ = (0.8e9, 2.4e9)
+STABILITY_HZ = (10e6, 10e9)
+
+
+class MeasurementError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------
+# Touchstone
+# ------------------------------------------------------------------
+
+def read_touchstone(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such Touchstone file")
+    if path.stat().st_size == 0:
+        raise MeasurementError(f"{path}: empty Touchstone file")
+    try:
+        network = skrf.Network(str(path))
+    except Exception as error:
+        raise MeasurementError(f"{path}: unreadable Touchstone file ({error})") from error
+    if network.nports != 2:
+        raise MeasurementError(f"{path}: {network.nports} ports, expected 2")
+    if len(network.f) < 2:
+        raise MeasurementError(f"{path}: fewer than two frequency points")
+    if not np.all(np.isfinite(network.s)):
+        raise MeasurementError(f"{path}: S-parameters are not all finite")
+    if np.any(np.diff(network.f) <= 0):
+        raise MeasurementError(f"{path}: frequencies do not rise")
+    return network
+
+
+def _span(frequency, span, what):
+    low, high = span
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise MeasurementError(
+            f"{what}: data cover {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
+            f"not the whole {low:.4g} to {high:.4g} Hz")
+    keep = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if np.count_nonzero(keep) < 2:
+        raise MeasurementError(f"{what}: fewer than two points between {low:.4g} and {high:.4g} Hz")
+    return keep
+
+
+def _db(values):
+    return 20 * np.log10(np.maximum(np.abs(values), 1e-30))
+
+
+def s21_min_db(network, band=BAND_HZ):
+    keep = _span(network.f, band, "S21")
+    return float(np.min(_db(network.s[keep, 1, 0])))
+
+
+def s11_max_db(network, band=BAND_HZ):
+    keep = _span(network.f, band, "S11")
+    return float(np.max(_db(network.s[keep, 0, 0])))
+
+
+def rollett(network):
+    s = network.s
+    delta = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+    product = np.abs(s[:, 0, 1] * s[:, 1, 0])
+    if np.any(product == 0):
+        raise MeasurementError("Rollett K: S12*S21 is zero at some frequency")
+    k = (1 - np.abs(s[:, 0, 0]) ** 2 - np.abs(s[:, 1, 1]) ** 2 + np.abs(delta) ** 2) / (2 * product)
+    return k, np.abs(delta)
+
+
+def k_min(network, span=STABILITY_HZ):
+    keep = _span(network.f, span, "K")
+    k, _ = rollett(network)
+    return float(np.min(k[keep]))
+
+
+def delta_max(network, span=STABILITY_HZ):
+    keep = _span(network.f, span, "delta")
+    _, delta = rollett(network)
+    return float(np.max(delta[keep]))
+
+
+# ------------------------------------------------------------------
+# Tables written by wrdata with wr_vecnames and wr_singlescale
+# ------------------------------------------------------------------
+
+def read_table(path, columns):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such data file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasurementError(f"{path}: empty data file")
+    header = lines[0].split()
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise MeasurementError(f"{path}: header lacks {', '.join(missing)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: unparsed line ({error})") from error
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: fewer than two data rows")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: values are not all finite")
+    return {name: table[:, header.index(name)] for name in columns}
+
+
+# ------------------------------------------------------------------
+# Noise figure
+# ------------------------------------------------------------------
+
+def noise_figure_db(inoise, source_ohm, temp_c):
+    """NF against a 290 K source, from input-referred noise density (V/sqrt(Hz)) of
+    a run whose source resistor sat at temp_c."""
+    source_noise = 4 * BOLTZMANN * (temp_c + 273.15) * source_ohm
+    excess = np.asarray(inoise) ** 2 - source_noise
+    factor = 1 + excess / (4 * BOLTZMANN * T0_KELVIN * source_ohm)
+    if np.any(factor <= 0):
+        raise MeasurementError("noise factor below zero: the source resistor is not in the noise run")
+    return 10 * np.log10(factor)
+
+
+def read_noise(path):
+    table = read_table(path, ["frequency", "inoise_spectrum"])
+    if np.any(np.diff(table["frequency"]) <= 0):
+        raise MeasurementError(f"{path}: frequencies do not rise")
+    return table["frequency"], table["inoise_spectrum"]
+
+
+def nf_max_db(frequency, inoise, source_ohm, temp_c, band=BAND_HZ):
+    keep = _span(np.asarray(frequency), band, "NF")
+    return float(np.max(noise_figure_db(np.asarray(inoise)[keep], source_ohm, temp_c)))
+
+
+# ------------------------------------------------------------------
+# Transient windows
+# ------------------------------------------------------------------
+
+def window(time, start, frequency, periods=16, points_per_period=64):
+    stop = start + periods / frequency
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError(
+            f"window {start * 1e9:.3f} to {stop * 1e9:.3f} ns lies outside the run "
+            f"({time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns)")
+    count = periods * points_per_period
+    return start + (np.arange(count) + 0.5) * (stop - start) / count
+
+
+def _resample(time, values, grid):
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time does not rise")
+    return np.interp(grid, time, values)
+
+
+def real_impedance_ohm(time, voltage, current, frequency, start, periods=16):
+    """AC power over mean-square AC current, over whole periods from start."""
+    grid = window(time, start, frequency, periods)
+    v = _resample(time, voltage, grid)
+    i = _resample(time, current, grid)
+    v = v - v.mean()
+    i = i - i.mean()
+    square = np.mean(i * i)
+    if square <= 0:
+        raise MeasurementError("no AC current in the window")
+    return float(np.mean(v * i) / square)
+
+
+def amplitude(time, values, frequency, start, periods=16):
+    """Amplitude of the fundamental over whole periods from start."""
+    grid = window(time, start, frequency, periods)
+    x = _resample(time, values, grid)
+    phasor = 2 * np.mean(x * np.exp(-2j * math.pi * frequency * grid))
+    return float(abs(phasor))
+
+
+def gain_db(time, output, emf, frequency, start, periods=16):
+    """Transducer gain from a source EMF into a matched load, 20*log10(2*Vout/Vemf)."""
+    source = amplitude(time, emf, frequency, start, periods)
+    if source <= 0:
+        raise MeasurementError("no source EMF in the window")
+    return float(20 * math.log10(2 * amplitude(time, output, frequency, start, periods) / source))
+
+
+def peak_to_peak(time, values, start, stop):
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasurementError(f"window {start * 1e9:.3f} to {stop * 1e9:.3f} ns lies outside the run")
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasurementError("fewer than two points in the window")
+    return float(np.max(values[keep]) - np.min(values[keep]))
+
+
+def mean_over(time, values, start, stop):
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasurementError(f"window {start * 1e9:.3f} to {stop * 1e9:.3f} ns lies outside the run")
+    grid = np.linspace(start, stop, 4001)
+    return float(np.trapezoid(_resample(time, values, grid), grid) / (stop - start))
+
+
+def first_crossing(time, values, level, after=0.0, rising=True):
+    """Time at which values first cross level after a given time, or None."""
+    keep = time >= after
+    t = time[keep]
+    x = values[keep] - level
+    if len(t) < 2:
+        return None
+    sign = x > 0 if rising else x < 0
+    index = np.nonzero(~sign[:-1] & sign[1:])[0]
+    if len(index) == 0:
+        return None
+    k = index[0]
+    return float(t[k] - x[k] * (t[k + 1] - t[k]) / (x[k + 1] - x[k]))
