@@ -128,11 +128,15 @@ def read_table(path, columns):
 # Noise figure
 # ------------------------------------------------------------------
 
-def noise_figure_db(inoise, source_ohm, temp_c):
-    """NF against a 290 K source, from input-referred noise density (V/sqrt(Hz)) of
-    a run whose source resistor sat at temp_c."""
-    source_noise = 4 * BOLTZMANN * (temp_c + 273.15) * source_ohm
-    excess = np.asarray(inoise) ** 2 - source_noise
+def noise_figure_db(inoise, source_ohm, temp_c=None):
+    """NF against a 290 K source, from input-referred noise density (V/sqrt(Hz)).
+
+    temp_c is the temperature of a noisy source resistor in the run. Give None
+    where the source makes no noise in the run (an S-parameter port), so that
+    inoise holds the two-port's own noise alone."""
+    excess = np.asarray(inoise) ** 2
+    if temp_c is not None:
+        excess = excess - 4 * BOLTZMANN * (temp_c + 273.15) * source_ohm
     factor = 1 + excess / (4 * BOLTZMANN * T0_KELVIN * source_ohm)
     if np.any(factor <= 0):
         raise MeasurementError("noise factor below zero: the source resistor is not in the noise run")
@@ -146,7 +150,7 @@ def read_noise(path):
     return table["frequency"], table["inoise_spectrum"]
 
 
-def nf_max_db(frequency, inoise, source_ohm, temp_c, band=BAND_HZ):
+def nf_max_db(frequency, inoise, source_ohm, temp_c=None, band=BAND_HZ):
     keep = _span(np.asarray(frequency), band, "NF")
     return float(np.max(noise_figure_db(np.asarray(inoise)[keep], source_ohm, temp_c)))
 
@@ -229,3 +233,41 @@ def first_crossing(time, values, level, after=0.0, rising=True):
         return None
     k = index[0]
     return float(t[k] - x[k] * (t[k + 1] - t[k]) / (x[k + 1] - x[k]))
+
+
+# ------------------------------------------------------------------
+# Two-tone intercept
+# ------------------------------------------------------------------
+
+def tone_amplitude(time, values, frequency, start, stop, points=16384):
+    """Amplitude at one frequency over a window that holds whole periods of it."""
+    cycles = frequency * (stop - start)
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise MeasurementError(f"window of {(stop - start) * 1e9:.3f} ns holds {cycles:.4f} periods "
+                               f"of {frequency / 1e9:.4f} GHz, not a whole number")
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError("tone window lies outside the run")
+    grid = start + (np.arange(points) + 0.5) * (stop - start) / points
+    x = _resample(time, values, grid)
+    return float(abs(2 * np.mean(x * np.exp(-2j * math.pi * frequency * grid))))
+
+
+def iip3_dbm(time, emf, output, low_hz, high_hz, start, stop, load_ohm=50.0, source_ohm=50.0):
+    """Input intercept in available source power, the lower of the two sides."""
+    spacing = high_hz - low_hz
+    if spacing <= 0:
+        raise MeasurementError("the tones are not given low then high")
+    source = tone_amplitude(time, emf, low_hz, start, stop)
+    if source <= 0:
+        raise MeasurementError("no source tone in the window")
+    available_dbm = 10 * math.log10(source ** 2 / (8 * source_ohm) / 1e-3)
+
+    def power_dbm(frequency):
+        amplitude = tone_amplitude(time, output, frequency, start, stop)
+        if amplitude <= 0:
+            raise MeasurementError(f"no output at {frequency / 1e9:.4f} GHz")
+        return 10 * math.log10(amplitude ** 2 / (2 * load_ohm) / 1e-3)
+
+    sides = [(power_dbm(low_hz), power_dbm(low_hz - spacing)),
+             (power_dbm(high_hz), power_dbm(high_hz + spacing))]
+    return min(available_dbm + (fundamental - product) / 2 for fundamental, product in sides)

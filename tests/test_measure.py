@@ -99,6 +99,17 @@ def test_nf_of_pad_at_85_c():
     assert measure.nf_max_db(frequency, inoise, 50, 85, BAND) == pytest.approx(6.726, abs=0.005)
 
 
+def test_nf_from_noiseless_port():
+    frequency, inoise = measure.read_noise(CASES / "pad_6db_port_358k.dat")
+    assert measure.nf_max_db(frequency, inoise, 50, None, BAND) == pytest.approx(6.726, abs=0.005)
+
+
+def test_nf_port_case_not_read_as_noisy_source():
+    frequency, inoise = measure.read_noise(CASES / "pad_6db_port_358k.dat")
+    wrong = measure.nf_max_db(frequency, inoise, 50, 85, BAND)
+    assert wrong != pytest.approx(6.726, abs=0.05)
+
+
 def test_nf_temperature_is_used():
     frequency, inoise = measure.read_noise(CASES / "pad_6db_358k.dat")
     wrong = measure.nf_max_db(frequency, inoise, 50, 16.85, BAND)

@@ -43,6 +43,9 @@ wrdata {out} inoise_spectrum onoise_spectrum
 .end
 """
 
+# The same pad driven from a noiseless S-parameter port, as in the sparam bench.
+PAD_PORT = PAD.replace("vs src 0 dc 0 ac 1\nrs src in 50", "vs in 0 dc 0 ac 1 portnum 1 z0 50")
+
 
 def run(deck, out):
     with tempfile.TemporaryDirectory() as work:
@@ -58,6 +61,7 @@ def main():
     run(TWO_PORT.format(out=HERE / "resistive_two_port.s2p"), HERE / "resistive_two_port.s2p")
     run(PAD.format(temp=16.85, out=HERE / "pad_6db_290k.dat"), HERE / "pad_6db_290k.dat")
     run(PAD.format(temp=85, out=HERE / "pad_6db_358k.dat"), HERE / "pad_6db_358k.dat")
+    run(PAD_PORT.format(temp=85, out=HERE / "pad_6db_port_358k.dat"), HERE / "pad_6db_port_358k.dat")
 
 
 if __name__ == "__main__":

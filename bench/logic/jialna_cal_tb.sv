@@ -1,0 +1,181 @@
+// ------------------------------------------------------------------
+// jialna_cal_tb.sv  Self-checking testbench of jialna_cal
+// ------------------------------------------------------------------
+`timescale 1ns/1ps
+
+module jialna_cal_tb;
+
+    localparam real PERIOD = 50.0;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       en = 1'b0;
+    logic       cmp;
+    logic [4:0] code;
+    logic       rep_en;
+    logic       sample;
+    logic       test;
+    logic       strobe;
+    logic       done;
+
+    logic [4:0] target = 5'd0;
+    int         failures = 0;
+    int         strobes = 0;
+    int         samples = 0;
+    real        en_time;
+    real        done_time;
+
+    jialna_cal dut (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .en     (en),
+        .cmp    (cmp),
+        .code   (code),
+        .rep_en (rep_en),
+        .sample (sample),
+        .test   (test),
+        .strobe (strobe),
+        .done   (done)
+    );
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // Replica conductance too small while the trial code is at or below the target
+    assign cmp = (code <= target);
+
+    real        sample_fall = 0.0;
+
+    always @(posedge strobe) strobes = strobes + 1;
+    always @(posedge sample) samples = samples + 1;
+    always @(negedge sample) sample_fall = $realtime;
+
+    // The test current must start well after the sampling switches open
+    always @(posedge test) begin
+        check("sample low when test rises", sample === 1'b0);
+        check("sample fell 20 ns before test", $realtime - sample_fall >= 20.0);
+    end
+    always @(posedge done) done_time = $realtime;
+
+    // ------------------------------------------------------------------
+    // Checks
+    // ------------------------------------------------------------------
+    task automatic check(input string what, input logic ok);
+        if (ok !== 1'b1) begin
+            failures = failures + 1;
+            $display("FAIL %0t ns  %s  (code %b, rep_en %b, sample %b, test %b, strobe %b, done %b)",
+                     $realtime, what, code, rep_en, sample, test, strobe, done);
+        end
+    endtask
+
+    task automatic check_parked(input string what);
+        check({what, ": code at mid"}, code === 5'b10000);
+        check({what, ": controls low"},
+              {rep_en, sample, test, strobe, done} === 5'b00000);
+    endtask
+
+    task automatic wait_cycles(input int cycles);
+        repeat (cycles) @(posedge clk);
+        #1;
+    endtask
+
+    // Raise en away from the clock edge, as an asynchronous input would be
+    task automatic raise_en(input real phase);
+        @(posedge clk);
+        #(phase);
+        en = 1'b1;
+        en_time = $realtime;
+    endtask
+
+    task automatic calibrate(input logic [4:0] value, input real phase);
+        real cycles;
+        target = value;
+        strobes = 0;
+        samples = 0;
+        raise_en(phase);
+        wait_cycles(4);
+        check("start: code at mid", code === 5'b10000);
+        check("start: replica on", rep_en === 1'b1);
+        check("start: done cleared", done === 1'b0);
+        fork : watch
+            begin
+                @(posedge done);
+                disable watch;
+            end
+            begin
+                wait_cycles(60);
+                check("done within 60 cycles", 1'b0);
+                disable watch;
+            end
+        join
+        #1;
+        cycles = (done_time - en_time) / PERIOD;
+        check($sformatf("target %0d: final code %0d", value, code), code === value);
+        check($sformatf("target %0d: %0.2f cycles to done", value, cycles),
+              cycles > 31.0 && cycles <= 33.0);
+        check("done: replica off", rep_en === 1'b0);
+        check("done: phases low", {sample, test, strobe} === 3'b000);
+        check("five strobes", strobes == 5);
+        check("five samples", samples == 5);
+    endtask
+
+    // ------------------------------------------------------------------
+    // Sequence
+    // ------------------------------------------------------------------
+    initial begin
+        #(3.3 * PERIOD);
+        check_parked("reset");
+        rst_n = 1'b1;
+        wait_cycles(4);
+        check_parked("idle after reset");
+
+        // Every target, en held low between runs
+        for (int value = 0; value < 32; value++) begin
+            calibrate(5'(value), 1.0 + 1.5 * value);
+            en = 1'b0;
+            wait_cycles(8);
+            check("en low: code held", code === 5'(value));
+            check("en low: done held", done === 1'b1);
+            check("en low: replica off", rep_en === 1'b0);
+        end
+
+        // Recalibration starts again from mid code
+        calibrate(5'd3, 10.0);
+        en = 1'b0;
+        wait_cycles(3);
+        calibrate(5'd29, 20.0);
+
+        // en falling mid-search aborts
+        en = 1'b0;
+        wait_cycles(3);
+        target = 5'd7;
+        raise_en(5.0);
+        wait_cycles(15);
+        en = 1'b0;
+        wait_cycles(4);
+        check_parked("abort");
+        wait_cycles(40);
+        check_parked("abort, later");
+
+        // Reset mid-search
+        calibrate(5'd12, 7.0);
+        en = 1'b0;
+        wait_cycles(3);
+        raise_en(12.0);
+        wait_cycles(18);
+        #7;
+        rst_n = 1'b0;
+        #1;
+        check_parked("reset mid-search");
+        en = 1'b0;
+        wait_cycles(3);
+        rst_n = 1'b1;
+        wait_cycles(40);
+        check_parked("idle after reset mid-search");
+        calibrate(5'd21, 3.0);
+
+        $display("failures = %0d", failures);
+        if (failures > 0) $fatal(1, "jialna_cal_tb failed");
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,82 @@
+==================
+Bias current DAC
+==================
+
+1. Design
+=========
+
+The bias DAC takes the 20 uA reference into a long NMOS diode and copies it
+into a 100-finger PMOS diode. Every PMOS current source is a whole number of
+unit fingers (w=1, l=8) of that diode, at 0.2 uA each. The three coded
+outputs ``i_ai``, ``i_cg`` and ``i_rep`` each have a 55-finger base (11 uA)
+and binary bits of 3, 6, 12, 24 and 48 fingers (0.6 uA an LSB), which give
+
+    I = 11 uA + code x 0.6 uA
+
+for code 0 to 31. ``i_gain`` and ``i_buf`` are fixed 100-finger copies
+(20 uA).
+
+Each bit is steered between its output and vss by a pair of PMOS switches,
+so the source never turns off and a code step settles in a few ns. The switch
+gates sit at a rail when on, so each switch acts as a cascode. The drain of
+each source stays between 1.0 and 1.15 V, and the output current changes by
+less than 0.1% for receiver levels from 0.5 to 0.95 V at 1.62 V (ss_cold and
+ss_hot). One minimum inverter per bit makes the steering complement.
+
+The ports are listed below.
+
+=================  ==========================================================
+Port               Function
+=================  ==========================================================
+iref               20 uA reference current in, into an NMOS diode
+code4 to code0     code, logic levels at vdd, code4 is the MSB
+i_ai, i_cg, i_rep  coded PMOS currents out, into receiver NMOS diodes
+i_gain, i_buf      fixed 20 uA PMOS currents out
+vdd, vss           supply
+=================  ==========================================================
+
+2. Performance
+==============
+
+The figures below come from bench/bias_dac.sp, which sweeps all 32 codes with
+a diode-connected nfet_01v8 (w=4, l=1) on every output. The code lines are
+driven through 500 ohm with 100 ps edges. Currents are those of ``i_cg``, the
+supply current excludes the reference, and the settling time is that of the
+01111 to 10000 step to 0.06 uA (0.1 LSB).
+
+====================  =======  =======  =======  =======  =======  =====
+Figure                tt       ss_cold  ss_hot   ff_cold  ff_hot   unit
+====================  =======  =======  =======  =======  =======  =====
+current at code 0     10.89    10.54    10.81    10.95    11.10    uA
+current at code 16    20.39    19.74    20.24    20.50    20.79    uA
+current at code 31    29.30    28.36    29.08    29.47    29.89    uA
+least step            0.593    0.572    0.587    0.584    0.596    uA
+greatest step         0.594    0.584    0.597    0.601    0.609    uA
+i_gain, i_buf         19.82    19.21    19.67    19.93    20.19    uA
+supply current        147.4    142.8    146.3    148.2    150.5    uA
+settling time         1.40     1.26     1.52     1.31     1.93     ns
+====================  =======  =======  =======  =======  =======  =====
+
+At the nominal corners the three coded outputs are equal to within 1e-9 %.
+Over 8 fixed-seed mismatch samples at tt the greatest spread between them,
+over all codes, is 0.37 to 1.04%, largest at code 0.
+
+3. Design notes
+===============
+
+3.1 Output matching
+-------------------
+
+With 4 um unit fingers the spread between the three coded outputs reached
+1.9% at code 0 over 8 mismatch samples, set by the 55-finger base source.
+Doubling the length to 8 um halved the spread to 1.04%. A longer unit would
+cut it further but raises the gate capacitance on the PMOS diode and the
+source voltage at low supply.
+
+3.2 Operating point of the settling run
+---------------------------------------
+
+The code sweep alters the DC values of the code sources, and the operating
+point of the following transient takes those values rather than the waveform
+at time zero. The bench therefore resets the DC values to code 01111 before
+the step is run.

@@ -1,0 +1,107 @@
+==========================
+Gain stage and test buffer
+==========================
+
+1. Design
+=========
+
+The gain stage is a cascoded common-source NMOS amplifier with a res_high_po
+load. Its input is AC-coupled through a 1 pF MIM capacitor, and its gate is
+biased from ``iref`` through a one-finger diode and a 21 kohm res_high_po
+resistor. The amplifier is 100 copies of the diode finger, so its current
+follows ``iref``. The cascode has its gate on vdd and keeps the Miller part of
+the input capacitance small.
+
+The test buffer is an NMOS source follower (nfet_01v8_lvt) that is DC-coupled
+to the gain stage output. Its sink is a 250:1 mirror of ``iref`` with a
+0.5 um channel. The low-threshold follower lifts the output by about 0.2 V,
+which keeps the sink saturated at 1.62 V. The buffer drives the testbench's
+10 pF coupling capacitor into 50 ohm.
+
+The ports are listed below.
+
+=========  ==========  ==========================================================
+Cell       Port        Function
+=========  ==========  ==========================================================
+gain_stage in          RF input, AC-coupled (CG drain of the input stage)
+gain_stage out         RF output, DC level about 1.3 V at tt
+gain_stage iref        20 uA bias current in, from bias_dac ``i_gain``
+buffer     in          RF input, DC-coupled to gain_stage ``out``
+buffer     out         50 ohm test output, DC level about 0.56 V at tt
+buffer     iref        20 uA bias current in, from bias_dac ``i_buf``
+both       vdd, vss    supply
+=========  ==========  ==========================================================
+
+2. Performance
+==============
+
+The figures below come from bench/gain_chain.sp, with a 400 ohm source and
+100 fF at the gain stage input. Gain is taken from the gain stage input node
+to the 50 ohm load. The input capacitance includes the 20 fF wire load
+estimate.
+
+====================  =======  =======  =======  =======  =======  =======
+Figure                tt       ss_cold  ss_hot   ff_cold  ff_hot   unit
+====================  =======  =======  =======  =======  =======  =======
+gain at 0.8 GHz       4.62     5.38     2.93     4.59     3.26     dB
+gain at 1.6 GHz       4.10     4.62     1.95     4.38     2.93     dB
+gain at 2.4 GHz       2.97     3.19     0.29     3.63     2.06     dB
+greatest gain         4.63     5.38     2.93     4.64     3.29     dB
+gain stage at 1.6 GHz 8.32     9.24     7.22     8.12     7.13     dB
+input capacitance     79.5     80.2     79.3     79.5     78.6     fF
+gain stage current    1.81     2.05     2.04     1.39     1.56     mA
+buffer current        4.86     4.55     4.55     4.97     5.00     mA
+output DC level       0.56     0.22     0.23     0.92     0.91     V
+====================  =======  =======  =======  =======  =======  =======
+
+The greatest gain over 10 MHz to 10 GHz lies between 0.75 and 1 GHz at every
+corner, where the high-pass of the 10 pF output coupling into 50 ohm (318 MHz)
+meets the roll-off of the stages. It exceeds the gain at 0.8 GHz by at most
+0.05 dB, so the chain shows no peaking. At tt with vdd at 1.62 V the gain at
+2.4 GHz is 3.62 dB at -40 C and 1.59 dB at 85 C.
+
+3. Design notes
+===============
+
+3.1 Follower loss
+-----------------
+
+A regular-threshold follower at 3.7 mA with a 0.15 um sink lost 5.1 dB into
+50 ohm, because body effect and the sink's drain conductance add to the load.
+The follower was changed to nfet_01v8_lvt and the sink to 0.5 um at 5 mA,
+which brought the loss to about 4 dB at 1.6 GHz. The remaining gap to 3.5 dB
+is body effect, which a p-substrate follower cannot avoid.
+
+3.2 Input capacitance
+---------------------
+
+Without a cascode the amplifier showed 100 fF at its input, mostly Miller
+capacitance. A cascode with its gate on vdd and a 100-finger amplifier bring
+it to 79.5 fF including the wire load estimate. The stage then runs at 1.8 mA
+rather than 2.5 mA, and the load was raised to 270 ohm to keep about 0.5 V of
+drop.
+
+3.3 Bandwidth at ss_hot
+-----------------------
+
+With a 300 um follower the gain stage output carried too much capacitance and
+the chain lost gain at 2.4 GHz at ss_hot (-0.2 dB). A 200 um follower restores
++0.3 dB there at the cost of 0.3 dB of buffer loss at tt.
+
+3.4 Bias ratio across corners
+-----------------------------
+
+The one-finger diode and the 100-finger amplifier share a finger width, but
+the kit's models scale the corner shift of the threshold with the total width
+and area of an instance. The 0.42 um diode therefore moves about three times
+as far as the 42 um amplifier, and the ratio falls from 98 at tt to 68 at
+ff_cold. The stage current moves from 1.39 to 2.05 mA over the corners and the
+gain stage keeps at least 7.1 dB at 1.6 GHz. Repeated single-finger instances
+of the amplifier would make the ratio exact and are left open.
+
+3.5 Comments on capacitor lines
+-------------------------------
+
+ngspice reads a ``*`` after the value of a capacitor as a parameter and stops.
+The wire load estimate comment is therefore placed on the line above each
+capacitor.
