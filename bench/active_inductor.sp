@@ -32,8 +32,23 @@ let zai = 1/yai
 let rez = real(zai)
 let imz = imag(zai)
 meas ac ai_re_min_ohm min rez from=10meg to=10g
-meas ac srf_hz when imz=0 fall=last
-let ai_srf_ghz = srf_hz/1e9
+
+* self-resonance: the last fall of Im(Z) through zero. It reads 0 where
+* the inductor is never inductive in the sweep, and the sweep's top
+* where it stays inductive to 10 GHz.
+let freq = real(frequency)
+let count = length(imz)
+let ai_srf_ghz = 0
+if imz[count-1] gt 0
+  let ai_srf_ghz = freq[count-1]/1e9
+end
+let k = 1
+while k lt count
+  if (imz[k-1] gt 0) and (imz[k] le 0)
+    let ai_srf_ghz = (freq[k-1] + (freq[k]-freq[k-1])*imz[k-1]/(imz[k-1]-imz[k]))/1e9
+  end
+  let k = k + 1
+end
 print ai_re_min_ohm ai_srf_ghz
 
 * port capacitance, taken well above resonance where the gyrator has faded

@@ -5,22 +5,23 @@ bias_dac  code sweep, matching and step settling of the bias DAC
 * ------------------------------------------------------------------
 
 * supplies and reference
-vdd_dac   vdd      0  {vdd}
-vdd_ref   vdd_ref  0  {vdd}
-vdd_logic vdd_logic 0  {vdd}
-i_ref     vdd_ref  iref  20u
+vdd_dac    vdd        0     {vdd}
+vdd_ref    vdd_ref    0     {vdd}
+vdd_logic  vdd_logic  0     {vdd}
+i_ref      vdd_ref    iref  20u
 
-* code drive through standard-cell buffers, 01111 to 10000 at 20 ns for the settling run
+* code drive through standard-cell buffers
+* the waveforms step from 01111 to 10000 at 20 ns for the settling run
 vcode4  drive4  0  dc 0  pwl(0 0  20n 0  20.1n {vdd})
 vcode3  drive3  0  dc 0  pwl(0 {vdd}  20n {vdd}  20.1n 0)
 vcode2  drive2  0  dc 0  pwl(0 {vdd}  20n {vdd}  20.1n 0)
 vcode1  drive1  0  dc 0  pwl(0 {vdd}  20n {vdd}  20.1n 0)
 vcode0  drive0  0  dc 0  pwl(0 {vdd}  20n {vdd}  20.1n 0)
-x_buffer4  drive4  0 0 vdd_logic vdd_logic  code4  sky130_fd_sc_hd__buf_2
-x_buffer3  drive3  0 0 vdd_logic vdd_logic  code3  sky130_fd_sc_hd__buf_2
-x_buffer2  drive2  0 0 vdd_logic vdd_logic  code2  sky130_fd_sc_hd__buf_2
-x_buffer1  drive1  0 0 vdd_logic vdd_logic  code1  sky130_fd_sc_hd__buf_2
-x_buffer0  drive0  0 0 vdd_logic vdd_logic  code0  sky130_fd_sc_hd__buf_2
+x_buffer4  drive4  0  0  vdd_logic  vdd_logic  code4  sky130_fd_sc_hd__buf_2
+x_buffer3  drive3  0  0  vdd_logic  vdd_logic  code3  sky130_fd_sc_hd__buf_2
+x_buffer2  drive2  0  0  vdd_logic  vdd_logic  code2  sky130_fd_sc_hd__buf_2
+x_buffer1  drive1  0  0  vdd_logic  vdd_logic  code1  sky130_fd_sc_hd__buf_2
+x_buffer0  drive0  0  0  vdd_logic  vdd_logic  code0  sky130_fd_sc_hd__buf_2
 
 * device under test
 x_dac  iref  code4 code3 code2 code1 code0  i_ai i_cg i_rep i_gain i_buf  vdd 0  bias_dac

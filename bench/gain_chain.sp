@@ -25,6 +25,7 @@ c_couple    out   load  10p
 r_load      load  0     50
 
 .control
+* operating point
 op
 let gain_stage_ma = -i(vdd_gain)*1000
 let buffer_ma = -i(vdd_buffer)*1000
@@ -32,14 +33,19 @@ let out_dc_v = v(out)
 let mid_dc_v = v(mid)
 print gain_stage_ma buffer_ma out_dc_v mid_dc_v
 
+* gain from the stage input to the load
 ac dec 50 10meg 10g
 let gain = db(v(load)/v(in))
 meas ac chain_gain_db_0g8 find gain at=0.8e9
 meas ac chain_gain_db_1g6 find gain at=1.6e9
 meas ac chain_gain_db_2g4 find gain at=2.4e9
 meas ac chain_peak_db max gain
+
+* gain stage alone, loaded by the buffer
 let stage = db(v(mid)/v(in))
 meas ac stage_gain_db_1g6 find stage at=1.6e9
+
+* input capacitance, less the source's own 100 fF
 let yin = (v(source)-v(in))/(400*v(in))
 let cin = imag(yin)/(2*pi*frequency)*1e15 - 100
 meas ac gain_stage_cin_ff find cin at=1.6e9

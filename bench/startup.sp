@@ -10,6 +10,10 @@
 .include circuit/jialna.spice
 .include logic/jialna_cal.spice
 
+* The last bits differ by well under a millivolt at the latch, and the
+* default tolerance lets the time step decide them.
+.option reltol=1e-4
+
 * ------------------------------------------------------------------
 * Supply and reference
 * ------------------------------------------------------------------

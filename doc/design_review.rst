@@ -5,7 +5,7 @@ Design review
 1. Findings
 ===========
 
-The plan was reviewed before design work by reading and hand
+The architecture was reviewed before design work by reading and hand
 calculation. The table below keeps each finding with its failing case,
 its severity, the fix taken and the bench and figure that cover it. A
 figure marked open is printed by its bench but not yet held by a row.
@@ -94,7 +94,7 @@ figure marked open is printed by its bench but not yet held by a row.
 2. Cases from a second review
 =============================
 
-A second reading of the plan raised four cases. Each is kept below with
+A second reading of the architecture raised four cases. Each is kept below with
 the run that settled it.
 
 .. list-table::
@@ -107,20 +107,35 @@ the run that settled it.
      - Outcome
      - Covered by
    * - S1
-     - S1_CASE
+     - The booster's load returns to vdd, so its current is set by
+       vdd - V_G. A gain of 2.5 and a current that the supply does not
+       set cannot both hold.
      - high
-     - S1_OUTCOME
-     - S1_COVER
+     - Still open. The booster current is 1.86, 3.27 and 4.77 mA at
+       1.62, 1.8 and 1.98 V at tt. A rail regulated to V_G + I_b·R_L sits
+       near 1.6 V, which a PMOS pass device cannot give from 1.62 V above
+       two stacked V_GS, so the fix needs a change of topology. Listed as
+       pending.
+     - input_stage: ib_supply_pct (row booster_supply)
    * - S2
-     - S2_CASE
+     - The replica's test step is a third of the planned 25 mV, and
+       the comparator's noise, kT/C included, was neither budgeted nor
+       simulated.
      - medium
-     - S2_OUTCOME
-     - S2_COVER
+     - Still open. The step is 4.9 mV at tt, and one code is 1.26%
+       of it (62 uV). The comparator's input noise, estimated from .noise
+       with the kT/C of its 1.9 pF sampling capacitors at 85 C, is 95 uV
+       rms, about 1.5 LSB. Listed as pending against a third of an LSB.
+     - comparator: cmp_noise_uv_rms (row comparator_noise)
    * - S3
-     - S3_CASE
+     - A search that keeps a bit while the conductance is below target
+       leaves Re(Zin) between 0 and 1 LSB above target, not centred.
      - medium
-     - S3_OUTCOME
-     - S3_COVER
+     - Fixed. R_ref is 201.5 ohm, half an LSB below 4 x 50.7 ohm,
+       which centres the error on the target. The booster is not on the
+       DAC, so one code moves the conductance by 1.26% at tt (0.54 to
+       1.47% over the corners).
+     - input_stage: lsb_pct (row code_step), rref_ohm
    * - S4
      - What happens to the code and done when en falls was not defined.
      - medium

@@ -20,10 +20,14 @@ $(BUILD)/jialna_cal_tb.vvp: $(SOURCES) $(BENCH) | $(BUILD)
 test: $(BUILD)/jialna_cal_tb.vvp
 	$(VVP) -n $<
 
+# figure for the sign-off bench
+figures: $(BUILD)/jialna_cal_tb.vvp
+	$(VVP) -n $< | sed -n 's/^failures = /icarus_failures = /p'
+
 $(BUILD):
 	mkdir -p $@
 
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all test clean
+.PHONY: all test figures clean

@@ -21,7 +21,8 @@ so the source never turns off and a code step settles in a few ns. The switch
 gates sit at a rail when on, so each switch acts as a cascode. The drain of
 each source stays between 1.0 and 1.15 V, and the output current changes by
 less than 0.1% for receiver levels from 0.5 to 0.95 V at 1.62 V (ss_cold and
-ss_hot). One minimum inverter per bit makes the steering complement.
+ss_hot). The switch drivers pull a gate down in 26 ps and up in 480 ps (20 to
+80%, tt), so every switch closes before its partner opens.
 
 The ports are listed below.
 
@@ -40,7 +41,7 @@ vdd, vss           supply
 
 The figures below come from bench/bias_dac.sp, which sweeps all 32 codes with
 a diode-connected nfet_01v8 (w=4, l=1) on every output. The code lines are
-driven through 500 ohm with 100 ps edges. Currents are those of ``i_cg``, the
+driven by sky130_fd_sc_hd__buf_2 cells on their own supply. Currents are those of ``i_cg``, the
 supply current excludes the reference, and the settling time is that of the
 01111 to 10000 step to 0.06 uA (0.1 LSB).
 
@@ -54,12 +55,12 @@ least step            0.593    0.572    0.587    0.584    0.596    uA
 greatest step         0.594    0.584    0.597    0.601    0.609    uA
 i_gain, i_buf         19.82    19.21    19.67    19.93    20.19    uA
 supply current        147.4    142.8    146.3    148.2    150.5    uA
-settling time         1.40     1.26     1.52     1.31     1.93     ns
+settling time         2.32     3.31     3.18     2.17     2.18     ns
 ====================  =======  =======  =======  =======  =======  =====
 
 At the nominal corners the three coded outputs are equal to within 1e-9 %.
 Over 8 fixed-seed mismatch samples at tt the greatest spread between them,
-over all codes, is 0.37 to 1.04%, largest at code 0.
+over all codes, is 0.27 to 0.75%, and the least step is 0.556 uA.
 
 3. Design notes
 ===============
@@ -73,7 +74,18 @@ Doubling the length to 8 um halved the spread to 1.04%. A longer unit would
 cut it further but raises the gate capacitance on the PMOS diode and the
 source voltage at low supply.
 
-3.2 Operating point of the settling run
+3.2 Break-before-make steering
+------------------------------
+
+With one minimum inverter per bit, a rising code bit turned its dump switch
+off one inverter delay before the output switch turned on. The source drain
+rose towards vdd in that gap and emptied into the output when the switch
+closed, which gave a 34 uA spike on ``i_cg`` and, at ff_hot, a 0.08 uA tail
+that took 15 ns to fall below 0.1 LSB. Both switch gates are now driven by
+inverters with a weak PMOS, so every switch closes before its partner opens,
+and the step settles within 3.4 ns at every corner.
+
+3.3 Operating point of the settling run
 ---------------------------------------
 
 The code sweep alters the DC values of the code sources, and the operating
