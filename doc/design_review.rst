@@ -139,7 +139,7 @@ the run that settled it.
    * - S4
      - What happens to the code and done when en falls was not defined.
      - medium
-     - en low after done holds the code and done. A new rising edge of en
+     - Fixed. en low after done holds the code and done. A new rising edge of en
        clears done and calibrates again from 10000. en low during a search
        aborts to code 10000 with the replica, preamp, test current and
        strobe off and done low.

@@ -32,7 +32,34 @@ search in SystemVerilog calibrate the input match.
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, taken from the run
+`signoff run signoff/jialna.toml` of 2026-12-23 that ended SIGNOFF OPEN
+(build/signoff/jialna/report.json). The typical column is tt, 1.8 V and
+27 C. The worst column is the worst of the five corners of the
+specification's limits (tt, ss_cold, ss_hot, ff_cold, ff_hot), or of the
+eight fixed-seed mismatch samples at tt.
+
+| Row | Limit | Typical | Worst | Where | Status |
+|---|---|---|---|---|---|
+| function (gain at 1.6 GHz after calibration) | at least 10 dB | 21.7 dB | 18.9 dB | ss_hot | met |
+| S21, 0.8 to 2.4 GHz | at least 10 dB | 19.8 dB | 16.4 dB | ss_hot | met |
+| S11, 0.8 to 2.4 GHz | at most -7 dB | -13.1 dB | -10.9 dB | ss_hot | met |
+| NF, 0.8 to 2.4 GHz, from .noise | at most 6.5 dB | 5.5 dB | 7.9 dB | ss_hot | missed at ss_hot and ff_hot |
+| Re(Zin) at 1.6 GHz after calibration | 40 to 62 ohm | 47.2 ohm | 40.6 ohm | ff_cold | met |
+| Re(Zin), mismatch | 40 to 62 ohm | | 43.2 to 54.1 ohm | 8 samples | met |
+| Re(Zin) before calibration, code 10000 | reported | 48.8 ohm | 40.7 to 63.3 ohm | corners | reported |
+| calibration time after en | at most 2 us | 1.63 us | 1.63 us | every corner | met |
+| Rollett K, 10 MHz to 10 GHz | above 1 | 4961 | 3439 | ff_hot | met |
+| abs(delta), 10 MHz to 10 GHz | below 1 | 0.945 | 0.953 | ff_cold | met |
+| quiet output after calibration | at most 1 mV | 0.25 mV | 0.36 mV | ss_cold | met |
+| power, typical | at most 26 mW | 19.9 mW | | | met |
+| IIP3, typical (stretch) | at least -12 dBm | -17.4 dBm | | | missed |
+| S11 (stretch) | at most -10 dB | -13.1 dB | -10.9 dB | ss_hot | met |
+
+The model, the logic's Verilator and reset benches, its OpenROAD flow,
+the layout and the datasheet are not built yet. signoff/pending lists
+them with every unmet row and its best figure. CI took WALL_TIME of wall
+time on 8 cores for that run.
 
 ## 3 Use
 
