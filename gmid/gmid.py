@@ -11,7 +11,7 @@ import tempfile
 
 import numpy as np
 
-LENGTHS = [0.15, 0.25, 0.5, 1.0, 2.0, 4.0]
+LENGTHS = [0.15, 0.25, 0.3, 0.5, 1.0, 2.0, 4.0, 8.0]
 WIDTH = 10.0
 VDS = 0.6
 DEVICES = {

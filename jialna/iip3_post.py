@@ -13,17 +13,15 @@ START_S = 30e-9
 STOP_S = 230e-9
 
 
-def main():
+def compute():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        table = measure.read_table(folder / "iip3.dat", ["time", "v(emf)", "v(load)"])
-        value = measure.iip3_dbm(table["time"], table["v(emf)"], table["v(load)"],
-                                 LOW_HZ, HIGH_HZ, START_S, STOP_S)
-    except measure.MeasurementError as error:
-        print(f"iip3_post: {error}", file=sys.stderr)
-        return 1
-    print(f"iip3_dbm = {value:.6g}")
-    return 0
+    table = measure.read_table(folder / "iip3.dat", ["time", "v(emf)", "v(load)"])
+    return {"iip3_dbm": measure.iip3_dbm(table["time"], table["v(emf)"], table["v(load)"],
+                                         LOW_HZ, HIGH_HZ, START_S, STOP_S)}
+
+
+def main():
+    return measure.print_figures("iip3_post", compute)
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 import math
 import pathlib
+import sys
 
 import numpy as np
 import skrf
@@ -15,6 +16,19 @@ STABILITY_HZ = (10e6, 10e9)
 
 class MeasurementError(Exception):
     pass
+
+
+def print_figures(script, compute):
+    """Prints the figures that compute() returns as name = value lines, or the
+    error, for a bench's post script. Returns the exit status."""
+    try:
+        results = compute()
+    except MeasurementError as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 # ------------------------------------------------------------------

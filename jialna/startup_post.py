@@ -56,19 +56,16 @@ def figures(table, vdd):
     }
 
 
-def main():
+def compute():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        if "SIGNOFF_VDD" not in os.environ:
-            raise measure.MeasurementError("SIGNOFF_VDD is not set, so the logic threshold is unknown")
-        table = measure.read_table(folder / "startup.dat", COLUMNS)
-        results = figures(table, float(os.environ["SIGNOFF_VDD"]))
-    except measure.MeasurementError as error:
-        print(f"startup_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    if "SIGNOFF_VDD" not in os.environ:
+        raise measure.MeasurementError("SIGNOFF_VDD is not set, so the logic threshold is unknown")
+    table = measure.read_table(folder / "startup.dat", COLUMNS)
+    return figures(table, float(os.environ["SIGNOFF_VDD"]))
+
+
+def main():
+    return measure.print_figures("startup_post", compute)
 
 
 if __name__ == "__main__":

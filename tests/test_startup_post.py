@@ -62,3 +62,9 @@ def test_done_never_rising_fails():
 def test_late_done_fails():
     with pytest.raises(measure.MeasurementError, match="quiet window"):
         startup_post.figures(record(done_s=2.15e-6), VDD)
+
+
+def test_swapped_current_sign_is_seen():
+    table = record()
+    table["i(vsense)"] = -table["i(vsense)"]
+    assert startup_post.figures(table, VDD)["rin_ohm"] == pytest.approx(-40.0, rel=1e-3)

@@ -58,7 +58,7 @@ eight fixed-seed mismatch samples at tt.
 
 The model, the logic's Verilator and reset benches, its OpenROAD flow,
 the layout and the datasheet are not built yet. signoff/pending lists
-them with every unmet row and its best figure. CI took WALL_TIME of wall
+them with every unmet row and its best figure. CI took 70 s of wall
 time on 8 cores for that run.
 
 ## 3 Use
@@ -91,6 +91,8 @@ The table below lists the make targets.
 | `make iip3` | the two-tone test at typical |
 | `make test` | pytest of the measurement code and the Icarus testbench of the logic |
 | `make signoff` | `signoff run signoff/jialna.toml`, every row at every corner |
+| `make gmid` | regenerates the gm/ID tables in gmid/ from ngspice (about 2 minutes) |
+| `make cases` | regenerates the generated test cases in tests/cases/ |
 | `make layout`, `make extract`, `make model`, `make datasheet` | not built yet, exit non-zero |
 
 ## 4 Repository
