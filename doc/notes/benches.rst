@@ -1,0 +1,47 @@
+================
+Testbench notes
+================
+
+1 Design
+========
+
+The startup and iip3 benches are plain decks whose post scripts turn the
+written waveforms into figures. The sparam bench is a command,
+``python3 -m jialna.sparam_run``, that runs two decks under the corner's
+models and cells: bench/sparam_cal.sp calibrates the whole macro with its
+logic in a transient and prints the chosen code, and
+bench/sparam_measure.sp sets that code on a copy of the analog path and runs
+.sp and .noise between two 50 ohm ports.
+
+2 Failures met
+==============
+
+2.1 Second analysis after co-simulation
+---------------------------------------
+
+A single sparam deck that ran .sp after the calibration transient stopped
+with "This VVP simulation has already run and can not be reused", because
+the Icarus co-simulation starts again for every analysis. The calibration
+and the small-signal runs were therefore split into two decks.
+
+2.2 Comparison operators in control blocks
+------------------------------------------
+
+ngspice reads ``>`` in a control-block expression as an output redirect
+("ambiguous output redirect"). The decks use ``gt`` instead.
+
+2.3 Decisions set by the time step
+----------------------------------
+
+With the default reltol the comparator's near-tie decisions changed with the
+time step, and the startup run chose code 31 at tt. Every deck that holds the
+comparator sets ``.option reltol=1e-4``, under which the decisions hold from
+20 ps to 1 ns steps.
+
+2.4 Self-resonance measure at the slow corners
+----------------------------------------------
+
+At ss_cold and ss_hot the active inductor is capacitive over the whole sweep,
+so a ``meas ... when`` on Im(Z) failed and voided the bench's other figures.
+The self-resonance is now searched in a control loop, which reports 0 where
+the cell is never inductive and the sweep's top where it stays inductive.
