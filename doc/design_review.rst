@@ -95,7 +95,10 @@ figure marked open is printed by its bench but not yet held by a row.
 =============================
 
 A second reading of the architecture raised four cases. Each is kept below with
-the run that settled it.
+the run that settled it. Their figures are schematic, from the run
+``signoff run signoff/jialna.toml`` of 2026-12-23 and, for the booster current
+at 1.62 and 1.98 V, from ``signoff sim signoff/jialna.toml input_stage --corner
+tt --at vdd=1.62`` and ``--at vdd=1.98``.
 
 .. list-table::
    :header-rows: 1
