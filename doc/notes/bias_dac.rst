@@ -39,7 +39,7 @@ vdd, vss           supply
 2. Performance
 ==============
 
-The figures below are schematic, from ``signoff sim CONFIG bias_dac --corner
+The figures below are schematic, from ``signoff sim signoff/jialna.toml bias_dac --corner
 CORNER`` at each corner on bench/bias_dac.sp, which sweeps all 32 codes with
 a diode-connected nfet_01v8 (w=4, l=1) on every output. The code lines are
 driven by sky130_fd_sc_hd__buf_2 cells on their own supply. Currents are those of ``i_cg``, the

@@ -109,8 +109,9 @@ Any deck that contains the comparator must set ``.option reltol=1e-4``
 5 Results
 =========
 
-The figures below were measured with ``signoff sim`` at the typical corner
-(tt, 1.8 V, 27 C) on the schematic. The noise figure is an estimate from
+The figures below are schematic, from ``signoff sim signoff/jialna.toml
+comparator --corner tt`` and ``signoff sim signoff/jialna.toml cal_smoke
+--corner tt`` (tt, 1.8 V, 27 C). The noise figure is an estimate from
 .noise, since transient devices are silent. It adds the preamplifier noise
 at the sampled bias, integrated from 1 MHz to 10 GHz, to the kT/C noise of
 both sampling capacitors at 85 C. The latch noise is not included.

@@ -35,7 +35,7 @@ both       vdd, vss    supply
 2. Performance
 ==============
 
-The figures below are schematic, from ``signoff sim CONFIG gain_chain --corner
+The figures below are schematic, from ``signoff sim signoff/jialna.toml gain_chain --corner
 CORNER`` at each corner on bench/gain_chain.sp, with a 400 ohm source and
 100 fF at the gain stage input. Gain is taken from the gain stage input node
 to the 50 ohm load. The input capacitance includes the 20 fF wire load

@@ -22,8 +22,8 @@ gate. R_ref is 201.5 ohm, half an LSB below 4 x 50.7 ohm, which centres the
 quantisation of the search on the target.
 
 The figures below were simulated at tt, 1.8 V and 27 C with
-``signoff sim CONFIG active_inductor --corner tt`` and
-``signoff sim CONFIG input_stage --corner tt`` on the schematic. The replica
+``signoff sim signoff/jialna.toml active_inductor --corner tt`` and
+``signoff sim signoff/jialna.toml input_stage --corner tt`` on the schematic. The replica
 error is taken from the settled test steps, as the comparator sees them, and
 its small-signal value at idle is printed beside it.
 
