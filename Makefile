@@ -14,8 +14,10 @@ corner_ss := ss_cold
 corner_ff := ff_cold
 corner   = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff))
 at       = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+bench_sim := sparam
+bench_cal := startup
 
-.PHONY: all logic test sim cal iip3 signoff gmid cases layout extract model datasheet clean
+.PHONY: all logic test sim cal iip3 crossings signoff gmid cases layout extract model datasheet clean
 
 all: logic
 
@@ -29,14 +31,25 @@ test: logic
 # ------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------
-sim: logic
-	signoff sim $(CONFIG) sparam --corner $(corner) $(at)
+# One run at the corner asked for, no mismatch samples. signoff sim judges
+# every row of the bench there and may report a miss (the power row holds
+# at tt only); the summary line fails only when the simulation did.
+sim cal: logic | build
+	signoff sim $(CONFIG) $(bench_$@) --corner $(corner) $(at) --samples 0 --out build/$@ | tee build/$@.log
+	python3 -m jialna.report $(bench_$@) build/$@.log
 
-cal: logic
-	signoff sim $(CONFIG) startup --corner $(corner) $(at)
+build:
+	mkdir -p $@
 
 iip3:
 	signoff sim $(CONFIG) iip3 --corner tt
+
+# Each block's shortest bench once at the crossings of the ranges, kept
+# in doc/notes/crossings.rst. Outside CI.
+CROSSINGS := ff_hot_1v62,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,ff_hot_high_rc
+crossings: logic
+	signoff sim crossings/crossings.toml gm_bias input_stage active_inductor comparator bias_dac gain_chain \
+	    --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 signoff: logic
 	signoff run $(CONFIG)

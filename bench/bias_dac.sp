@@ -9,6 +9,7 @@ vdd_dac    vdd        0     {vdd}
 vdd_ref    vdd_ref    0     {vdd}
 vdd_logic  vdd_logic  0     {vdd}
 i_ref      vdd_ref    iref  20u
+i_code     vdd_ref    icode 20u
 
 * code drive through standard-cell buffers
 * the waveforms step from 01111 to 10000 at 20 ns for the settling run
@@ -24,7 +25,7 @@ x_buffer1  drive1  0  0  vdd_logic  vdd_logic  code1  sky130_fd_sc_hd__buf_2
 x_buffer0  drive0  0  0  vdd_logic  vdd_logic  code0  sky130_fd_sc_hd__buf_2
 
 * device under test
-x_dac  iref  code4 code3 code2 code1 code0  i_ai i_cg i_rep i_gain i_buf  vdd 0  bias_dac
+x_dac  iref icode  code4 code3 code2 code1 code0  i_ai i_cg i_rep i_gain i_buf  vdd 0  bias_dac
 
 * receivers, diode-connected as in the stages they bias
 vsense_ai    i_ai    d_ai    0

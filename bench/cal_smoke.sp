@@ -23,22 +23,23 @@ ren    en_src en 100
 * ------------------------------------------------------------------
 * Replica and reference steps
 * ------------------------------------------------------------------
-* Behavioural stand-ins for gm_replica. test switches a step of 8.6 mV
+* Behavioural stand-ins for gm_replica. test switches a step of 5 mV
 * onto the reference node, and onto the replica node a step that is
-* 3.5% larger for every code below the target (conductance too small).
-.param step=8.6m
+* 1.4% larger for every code below the target (conductance too small),
+* from 50 ohm sources as the full-scale replica and R_ref give.
+.param step=5m
 btrial trial 0 v = (v(code4)>vdd/2)*16 + (v(code3)>vdd/2)*8 + (v(code2)>vdd/2)*4
 +                + (v(code1)>vdd/2)*2 + (v(code0)>vdd/2)
 bref   ref_src 0 v = step * v(test) / vdd
-rref   ref_src vref 203
-brep   rep_src 0 v = 0.7 + step * (1 + 0.035 * ({target} + 0.5 - v(trial))) * v(test) / vdd
-rrep   rep_src vrep 200
+rref   ref_src vref 50
+brep   rep_src 0 v = 0.8 + step * (1 + 0.014 * ({target} + 0.5 - v(trial))) * v(test) / vdd
+rrep   rep_src vrep 50
 crep   vrep 0 0.2p
 
 * ------------------------------------------------------------------
 * Logic and comparator
 * ------------------------------------------------------------------
-xcal   clk rst_n en cmp code4 code3 code2 code1 code0 rep_en sample test strobe done
+xcal   clk rst_n en cmp code4 code3 code2 code1 code0 rep_en track sample test strobe done
 +      vdd 0 jialna_cal
 xpre   vrep vref sample prep pren rep_en vdd 0 preamp
 xlatch prep pren strobe cmp vdd 0 strongarm
@@ -50,6 +51,7 @@ cload2 code2  0 20f
 cload1 code1  0 20f
 cload0 code0  0 20f
 cloadr rep_en 0 20f
+cloadk track  0 20f
 cloadt test   0 20f
 cloadd done   0 20f
 

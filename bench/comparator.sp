@@ -1,11 +1,64 @@
 jialna comparator, preamp and StrongARM latch at +/-0.5 LSB
 * ------------------------------------------------------------------
-* comparator.sp  Preamp and latch decisions and noise estimate
+* comparator.sp  Comparator decisions and noise estimate
 * ------------------------------------------------------------------
 
-.param step=8.6m
-.param lsb={0.035*step}
+* ------------------------------------------------------------------
+* Replica and reference drive
+* ------------------------------------------------------------------
+* Thevenin stand-ins for gm_replica. Both nodes have 50 ohm of source
+* impedance, and the replica node has more capacitance than the reference
+* node. The test current raises vref by step and vrep by step -/+ lsb/2,
+* and vrep's idle level moves by shift between decisions, as a new trial
+* code moves it. step, lsb and vq are replaced before the decisions by
+* what the real replica below gives at this corner.
+.param step=5m
+.param lsb=60u
+.param vq=0.8
+.param shift=20m
 .param edge=1n
+
+vref_step ref_src 0 pwl(0 0
++  400n 0    {400n+edge} {step}  500n {step}  {500n+edge} 0
++  600n 0    {600n+edge} {step}  700n {step}  {700n+edge} 0
++  800n 0    {800n+edge} {step}  900n {step}  {900n+edge} 0)
+rref      ref_src vref 50
+cref      vref 0 0.2p
+
+vrep_step rep_src 0 pwl(0 {vq}
++  400n {vq}        {400n+edge} {vq+step-lsb/2}        500n {vq+step-lsb/2}        {500n+edge} {vq+shift}
++  600n {vq+shift}  {600n+edge} {vq+shift+step+lsb/2}  700n {vq+shift+step+lsb/2}  {700n+edge} {vq}
++  800n {vq}        {800n+edge} {vq+step-lsb/2}        900n {vq+step-lsb/2}        {900n+edge} {vq})
+rrep      rep_src vrep 50
+crep      vrep 0 2p
+
+vlsb      lsb_node 0 {lsb}
+
+* ------------------------------------------------------------------
+* Real replica at codes 16 and 17
+* ------------------------------------------------------------------
+* Each copy has its own constant-gm reference, DAC and main stage, on
+* whose sink diode the replica hangs as in the macro. The settled steps at
+* the two codes give the step and the LSB that the comparator must decide.
+.subckt replica_at_code vrep vref c4 c0 vdd vss
+iref   vdd iref 20u
+xgmb   vbn vcas icode vdd vss gm_bias
+xdac   iref icode c4 vss vss vss c0 i_ai i_cg i_rep i_gain i_buf vdd vss bias_dac
+rai    i_ai vss 20k
+rgain  i_gain vss 20k
+rbuf   i_buf vss 20k
+xmain  in out i_cg vbn vcas vdd vss input_stage
+vtrack track 0 pwl(0 {vdd} 60n {vdd} 61n 0)
+vtest  test 0 pwl(0 0 100n 0 101n {vdd})
+ven    en 0 {vdd}
+xrep   i_cg vbn vcas i_rep en track test vrep vref vdd vss gm_replica
+crep   vrep vss 2p
+cref   vref vss 2p
+.ends replica_at_code
+
+vhigh   code_high 0 {vdd}
+xrep16  vrep16 vref16 code_high 0 vdd 0 replica_at_code
+xrep17  vrep17 vref17 code_high code_high vdd 0 replica_at_code
 
 * ------------------------------------------------------------------
 * Supply and controls
@@ -13,36 +66,21 @@ jialna comparator, preamp and StrongARM latch at +/-0.5 LSB
 vsupply vdd 0 {vdd}
 vpre    vdd_pre 0 {vdd}
 voff    vdd_off 0 {vdd}
-ven     en 0 {vdd}
 
-* Three decisions of four cycles each: -0.5, +0.5 and -0.5 LSB. As in
-* jialna_cal, sample falls half a cycle before the test current starts.
-vsam    sample_src 0 pwl(0 {vdd}
-+  175n {vdd}  176n 0  325n 0  326n {vdd}  375n {vdd}  376n 0
-+  525n 0  526n {vdd}  575n {vdd}  576n 0)
+* en rises about six cycles before the first trial, as in jialna_cal. Each
+* of the three decisions (-0.5, +0.5 and -0.5 LSB) takes four 50 ns cycles,
+* with the test current on for the last two and the strobe in the last.
+ven     en 0 pwl(0 0 10n 0 11n {vdd})
+vsam    sample_src 0 pwl(0 0
++  325n 0  326n {vdd}  375n {vdd}  376n 0
++  525n 0  526n {vdd}  575n {vdd}  576n 0
++  725n 0  726n {vdd}  775n {vdd}  776n 0)
 vstb    strobe_src 0 pwl(0 0
-+  250n 0  251n {vdd}  300n {vdd}  301n 0
 +  450n 0  451n {vdd}  500n {vdd}  501n 0
-+  650n 0  651n {vdd}  700n {vdd}  701n 0)
++  650n 0  651n {vdd}  700n {vdd}  701n 0
++  850n 0  851n {vdd}  900n {vdd}  901n 0)
 xbsam   sample_src 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
 xbstb   strobe_src 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
-
-* ------------------------------------------------------------------
-* Replica and reference nodes
-* ------------------------------------------------------------------
-* The test current ramps over one edge time from the start of cycle 3
-vref_step ref_src 0 pwl(0 0
-+  200n 0    {200n+edge} {step}  300n {step}  {300n+edge} 0
-+  400n 0    {400n+edge} {step}  500n {step}  {500n+edge} 0
-+  600n 0    {600n+edge} {step}  700n {step}  {700n+edge} 0)
-rref    ref_src vref 203
-
-vrep_step rep_src 0 pwl(0 0.7
-+  200n 0.7  {200n+edge} {0.7+step-lsb/2}  300n {0.7+step-lsb/2}  {300n+edge} 0.7
-+  400n 0.7  {400n+edge} {0.7+step+lsb/2}  500n {0.7+step+lsb/2}  {500n+edge} 0.7
-+  600n 0.7  {600n+edge} {0.7+step-lsb/2}  700n {0.7+step-lsb/2}  {700n+edge} 0.7)
-rrep    rep_src vrep 200
-crep    vrep 0 0.2p
 
 * ------------------------------------------------------------------
 * Comparator
@@ -51,75 +89,181 @@ xpre    vrep vref sample prep pren en vdd_pre 0 preamp
 xlatch  prep pren strobe cmp vdd 0 strongarm
 ccmp    cmp 0 5f
 
-* Disabled copy for the off current
-xoff    vrep vref sample offp offn 0 vdd_off 0 preamp
+* Disabled copy for the off current, on its own inputs
+voffrep offrep 0 {vq}
+voffref offref 0 0
+xoff    offrep offref sample offp offn 0 vdd_off 0 preamp
 
 * ------------------------------------------------------------------
-* Noise copy
+* Noise copies
 * ------------------------------------------------------------------
-* With sample low the storage switches are off, and their leakage holds
-* each gate within about 25 mV of its drain, near the sampled bias. Above
-* a few kHz the gates float as in the amplify phase.
-vnrep   nrep_src 0 dc 0.7 ac 1
-rnrep   nrep_src nrep 200
-cnrep   nrep 0 0.2p
-vnref   nref_src 0 dc 0
-rnref   nref_src nref 203
-xnpre   nrep nref 0 nprep npren en vdd 0 preamp
-xnlatch nprep npren 0 ncmp vdd 0 strongarm
+* Amplifying phase. 1 Gohm holds each gate at its own drain for the
+* operating point, as storage leaves it. Above a few Hz the gates float.
+vnarep  nar_src 0 dc {vq} ac 1
+rnarep  nar_src nar 50
+vnaref  naf_src 0 dc 0
+rnaref  naf_src naf 50
+xnamp   nar naf 0 naop naon vdd vdd 0 preamp
+xnalat  naop naon 0 nacmp vdd 0 strongarm
+rh1p    xnamp.g1p xnamp.d1n 1g
+rh1n    xnamp.g1n xnamp.d1p 1g
+rh2p    xnamp.g2p xnamp.d2n 1g
+rh2n    xnamp.g2n xnamp.d2p 1g
+rh3p    xnamp.g3p xnamp.d3n 1g
+rh3n    xnamp.g3n xnamp.d3p 1g
 
-* The latch sees about 1 mV, so the default reltol, about 1.8 mV on these
-* nodes, lets the time step decide. reltol=1e-4 gives the same decisions
-* from 20 ps to 1 ns steps.
+* Storage phase. The E sources form the stored error referred to the
+* input: (1 + 1/A1) times the voltage stored across the input capacitors,
+* plus the stage 2 gate voltage divided by A1. Their gains are set once
+* the AC run has measured A1.
+vnsrep  nsr_src 0 dc {vq} ac 1
+rnsrep  nsr_src nsr 50
+vnsref  nsf_src 0 dc 0
+rnsref  nsf_src nsf 50
+xnsam   nsr nsf vdd nsop nson vdd vdd 0 preamp
+xnslat  nsop nson 0 nscmp vdd 0 strongarm
+esp     err_p 0 xnsam.g1p nsr 1
+esn     err_s err_p xnsam.g1n nsf -1
+esg     err err_s xnsam.g2p xnsam.g2n 0
+
+* Stage 1 moves by a fraction of a mV, below the default reltol on nodes
+* near 1.8 V. reltol=1e-4 keeps the decisions independent of the time step.
 .option reltol=1e-4
 
 .control
-tran 0.1n 720n
+* step, LSB and idle level of the real replica at this corner
+tran 0.2n 180n
+meas tran rep16_idle find v(vrep16) at=99n
+meas tran rep16_test find v(vrep16) at=170n
+meas tran rep17_idle find v(vrep17) at=99n
+meas tran rep17_test find v(vrep17) at=170n
+meas tran ref16_test find v(vref16) at=170n
+meas tran ref17_test find v(vref17) at=170n
+meas tran ref16_idle find v(vref16) at=99n
+meas tran ref17_idle find v(vref17) at=99n
+* The test current follows the code, so both steps grow with it. One LSB
+* is the change of their difference for one code, which is what the
+* comparator decides on.
+let rep_step = rep16_test - rep16_idle
+let diff16 = rep_step - (ref16_test - ref16_idle)
+let diff17 = (rep17_test - rep17_idle) - (ref17_test - ref17_idle)
+let rep_lsb = abs(diff17 - diff16)
+let rep_step_mv = 1e3 * rep_step
+let rep_lsb_uv = 1e6 * rep_lsb
+let rep_idle_v = rep16_idle
+set rep_step_mv_s = $&rep_step_mv
+set rep_lsb_uv_s = $&rep_lsb_uv
+alterparam step = $&rep_step
+alterparam lsb = $&rep_lsb
+alterparam vq = $&rep_idle_v
+reset
+
+tran 0.1n 920n
 
 * Decisions, read at the end of each strobe
 meas tran supply     find v(vdd) at=10n
-meas tran cmp_first  find v(cmp) at=299n
-meas tran cmp_second find v(cmp) at=499n
-meas tran cmp_third  find v(cmp) at=699n
+meas tran lsb_v      find v(lsb_node) at=10n
+meas tran cmp_first  find v(cmp) at=499n
+meas tran cmp_second find v(cmp) at=699n
+meas tran cmp_third  find v(cmp) at=899n
 let cmp_pos_correct = cmp_second gt supply/2
 let cmp_neg_correct = (cmp_first lt supply/2) * (cmp_third lt supply/2)
 
-meas tran preamp_cm_v find v(prep) at=170n
-meas tran i_pre avg i(vpre) from=100n to=170n
-meas tran i_off avg i(voff) from=100n to=170n
+* Bias and supply current, while storing before the first decision
+meas tran preamp_cm_v find v(prep) at=370n
+meas tran i_pre avg i(vpre) from=350n to=370n
+meas tran i_off avg i(voff) from=350n to=370n
 let preamp_ua = -1e6 * i_pre
 let preamp_off_na = -1e9 * i_off
 
+* End of the storage window that follows en
+meas tran t_en    when v(en)=0.9 rise=1
+meas tran t_start when v(xpre.store)=0.9 fall=1
+let preamp_start_ns = 1e9 * (t_start - t_en)
+
+* Output difference before each test step and just before each strobe
+meas tran vp399 find v(prep) at=399n
+meas tran vn399 find v(pren) at=399n
+meas tran vp449 find v(prep) at=449n
+meas tran vn449 find v(pren) at=449n
+meas tran vp599 find v(prep) at=599n
+meas tran vn599 find v(pren) at=599n
+meas tran vp649 find v(prep) at=649n
+meas tran vn649 find v(pren) at=649n
+meas tran vp799 find v(prep) at=799n
+meas tran vn799 find v(pren) at=799n
+let first_rise  = (vp449 - vn449) - (vp399 - vn399)
+let second_rise = (vp649 - vn649) - (vp599 - vn599)
+let preamp_gain_strobe = (second_rise - first_rise) / lsb_v
+
+* Error left by the idle-level shift, referred to the input
+let shift_second = abs((vp599 - vn599) - (vp399 - vn399))
+let shift_third  = abs((vp799 - vn799) - (vp399 - vn399))
+let cmp_shift_error_uv = 1e6 * (shift_second + shift_third + abs(shift_second - shift_third)) / 2 / preamp_gain_strobe
+
 * Decision time from the strobe edge to the output crossing
 meas tran t_strobe2 when v(strobe)=0.9 rise=2
-meas tran t_rise    when v(cmp)=0.9 rise=1 from=450n
+meas tran t_rise    when v(cmp)=0.9 rise=1 from=650n
 meas tran t_strobe3 when v(strobe)=0.9 rise=3
-meas tran t_fall    when v(cmp)=0.9 fall=1 from=650n
+meas tran t_fall    when v(cmp)=0.9 fall=1 from=850n
 let decision_second = t_rise - t_strobe2
 let decision_third  = t_fall - t_strobe3
 let cmp_decision_ns = 1e9 * (decision_second + decision_third + abs(decision_second - decision_third)) / 2
 
-* Noise estimate. Transient devices are silent, so the preamp noise
-* comes from .noise at the sampled bias, integrated from 1 MHz (offset
-* storage removes slower noise) to 10 GHz and referred to the input by
-* the low-frequency gain. kT/C of both 1.92 pF sampling capacitors is added
-* at 85 C. The latch noise, divided by the preamp gain, is not included.
-option temp=85
-ac dec 10 10meg 10meg
-let gain = abs(v(nprep) - v(npren))
-noise v(nprep, npren) vnrep dec 20 1meg 10g
-setplot noise2
-let preamp_noise_in = onoise_total / ac1.gain
-let ktc = 2 * 1.380649e-23 * (85 + 273.15) / 1.92e-12
-let cmp_noise_uv_rms = 1e6 * sqrt(preamp_noise_in^2 + ktc)
+* Noise estimate. Transient devices are silent, so the noise is taken
+* from .noise at the corner's temperature and integrated from 1 MHz
+* (offset storage removes slower noise) to 10 GHz. The amplifying-phase
+* output noise is referred to the input by the gain at the strobe. The
+* stored error adds the sampled noise (kT/C) of the input and stage 2
+* coupling capacitors. The latch, after a gain above 800, and the stage 3
+* capacitors are left out.
+* Plot names move after the reset above, so figures are kept as variables
+set cmp_pos_correct_s = $&cmp_pos_correct
+set cmp_neg_correct_s = $&cmp_neg_correct
+set cmp_decision_ns_s = $&cmp_decision_ns
+set cmp_shift_error_uv_s = $&cmp_shift_error_uv
+set preamp_gain_strobe_s = $&preamp_gain_strobe
+set preamp_ua_s = $&preamp_ua
+set preamp_off_na_s = $&preamp_off_na
+set preamp_start_ns_s = $&preamp_start_ns
+set lsb_v_s = $&lsb_v
 
-echo "cmp_pos_correct = $&tran1.cmp_pos_correct"
-echo "cmp_neg_correct = $&tran1.cmp_neg_correct"
-echo "cmp_decision_ns = $&tran1.cmp_decision_ns"
-echo "preamp_gain = $&ac1.gain"
-echo "preamp_ua = $&tran1.preamp_ua"
-echo "preamp_off_na = $&tran1.preamp_off_na"
+ac dec 10 100k 100k
+let preamp_gain = abs(v(naop) - v(naon))
+let stage1_gain = abs(v(xnamp.d1p) - v(xnamp.d1n))
+let stored_gain = 1 + 1/stage1_gain
+let stored_gain_n = -stored_gain
+let stage2_weight = 1/stage1_gain
+set preamp_gain_s = $&preamp_gain
+set stage1_gain_s = $&stage1_gain
+alter @esp[gain] = stored_gain
+alter @esn[gain] = stored_gain_n
+alter @esg[gain] = stage2_weight
+noise v(naop, naon) vnarep dec 20 1meg 10g
+let amp_total = onoise_total
+set amp_total_s = $&amp_total
+noise v(err) vnsrep dec 20 1meg 10g
+let cmp_noise_amp_uv = 1e6 * $amp_total_s / $preamp_gain_strobe_s
+let cmp_noise_stored_uv = 1e6 * onoise_total
+let cmp_noise_uv_rms = sqrt(cmp_noise_amp_uv^2 + cmp_noise_stored_uv^2)
+let cmp_noise_lsb = 1e-6 * cmp_noise_uv_rms / $lsb_v_s
+
+echo "rep_step_mv = $rep_step_mv_s"
+echo "rep_lsb_uv = $rep_lsb_uv_s"
+echo "cmp_pos_correct = $cmp_pos_correct_s"
+echo "cmp_neg_correct = $cmp_neg_correct_s"
+echo "cmp_decision_ns = $cmp_decision_ns_s"
+echo "cmp_shift_error_uv = $cmp_shift_error_uv_s"
+echo "preamp_gain = $preamp_gain_s"
+echo "preamp_gain_strobe = $preamp_gain_strobe_s"
+echo "stage1_gain = $stage1_gain_s"
+echo "preamp_ua = $preamp_ua_s"
+echo "preamp_off_na = $preamp_off_na_s"
+echo "preamp_start_ns = $preamp_start_ns_s"
+echo "cmp_noise_amp_uv = $&cmp_noise_amp_uv"
+echo "cmp_noise_stored_uv = $&cmp_noise_stored_uv"
 echo "cmp_noise_uv_rms = $&cmp_noise_uv_rms"
+echo "cmp_noise_lsb = $&cmp_noise_lsb"
 .endc
 
 .end

@@ -25,10 +25,11 @@ rsource   emf src 50
 csource   src rf_in 47p
 cpad      rf_in 0 300f
 
-xdac      iref code4 code3 code2 code1 code0 i_ai i_cg i_rep i_gain i_buf vdd 0 bias_dac
-xcore     rf_in core_out i_ai i_cg i_gain vdd 0 lna_core
+xdac      iref icode code4 code3 code2 code1 code0 i_ai i_cg i_rep i_gain i_buf vdd 0 bias_dac
+xboost    vbn vcas icode vdd 0 gm_bias
+xcore     rf_in core_out i_ai i_cg i_gain vbn vcas vdd 0 lna_core
 xbuffer   core_out rf_out i_buf vdd 0 buffer
-xreplica  i_rep 0 0 vrep vref vdd 0 gm_replica
+xreplica  i_cg vbn vcas i_rep 0 0 0 vrep vref vdd 0 gm_replica
 cload     rf_out load 47p
 rload     load 0 50
 

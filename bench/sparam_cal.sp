@@ -34,7 +34,7 @@ rload     load 0 50
 
 .control
 save v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd)
-tran 1n 1.95u
+tran 1n 2.2u
 let last = length(time) - 1
 let half = v(vdd)[last] / 2
 let done_level = v(done)[last] gt half

@@ -20,10 +20,11 @@ vcode1    code1 0 {bit1*vdd}
 vcode0    code0 0 {bit0*vdd}
 
 * analog path, replica off
-xdac      iref code4 code3 code2 code1 code0 i_ai i_cg i_rep i_gain i_buf vdd 0 bias_dac
-xcore     rf_in core_out i_ai i_cg i_gain vdd 0 lna_core
+xdac      iref icode code4 code3 code2 code1 code0 i_ai i_cg i_rep i_gain i_buf vdd 0 bias_dac
+xboost    vbn vcas icode vdd 0 gm_bias
+xcore     rf_in core_out i_ai i_cg i_gain vbn vcas vdd 0 lna_core
 xbuffer   core_out rf_out i_buf vdd 0 buffer
-xreplica  i_rep 0 0 vrep vref vdd 0 gm_replica
+xreplica  i_cg vbn vcas i_rep 0 0 0 vrep vref vdd 0 gm_replica
 
 * ports
 vport1    port1 0 dc 0 ac 1 portnum 1 z0 50
@@ -43,6 +44,11 @@ setplot noise1
 set wr_vecnames
 set wr_singlescale
 wrdata noise.dat inoise_spectrum onoise_spectrum
+
+* output noise of every device at the band's ends, for the noise table
+noise v(port2) vport1 lin 2 0.8g 2.4g 1
+setplot noise3
+wrdata noise_devices.dat all
 .endc
 
 .end

@@ -25,7 +25,7 @@ iref      vdd iref 20u
 * ------------------------------------------------------------------
 vclock    clock_src 0 pulse(0 {vdd} 25n 1n 1n 24n 50n)
 vreset    reset_src 0 pwl(0 0 20n 0 21n {vdd})
-venable   enable_src 0 pwl(0 0 100n 0 101n {vdd})
+venable   enable_src 0 pwl(0 0 300n 0 301n {vdd})
 rclock    clock_src clk 100
 rreset    reset_src rst_n 100
 renable   enable_src en 100
@@ -34,7 +34,10 @@ renable   enable_src en 100
 * RF source: 10 mV EMF at 1.6 GHz, gated by the bench
 * ------------------------------------------------------------------
 * Tone 1 runs at the reset code before en, tone 2 after calibration.
-vgate     tone_gate 0 pwl(0 1 80n 1 81n 0 2.199u 0 2.2u 1)
+* The logic drives code 10000 only once reset is released, so tone 1 is
+* read 230 ns later, when the booster's high-pass and the sink's filter
+* have settled.
+vgate     tone_gate 0 pwl(0 1 280n 1 281n 0 2.399u 0 2.4u 1)
 btone     emf 0 v = 0.01*sin(2*pi*1.6e9*time)*v(tone_gate)
 rsource   emf src_r 50
 vsense    src_r src 0
@@ -50,10 +53,12 @@ rload     load 0 50
 
 .control
 save v(src) i(vsense) v(emf) v(load) v(done) v(en) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsupply)
-tran 0.5n 2.23u
++ v(xdut.vref) @m.xdut.xreplica.xms2.msky130_fd_pr__pfet_01v8[id]
+tran 0.5n 2.43u
 set wr_vecnames
 set wr_singlescale
 wrdata startup.dat v(src) i(vsense) v(emf) v(load) v(done) v(en) v(code4) v(code3) v(code2) v(code1) v(code0) i(vsupply)
++ v(xdut.vref) @m.xdut.xreplica.xms2.msky130_fd_pr__pfet_01v8[id]
 .endc
 
 .end

@@ -4,38 +4,111 @@
 .subckt active_inductor port bias vdd vss
 
 * ------------------------------------------------------------------
+* code compression
+* ------------------------------------------------------------------
+* The DAC current passes through two Widlar stages in series, so the
+* cell's currents move 14% from code 0 to code 31 while the DAC's move
+* 2.7 times, and the inductance holds over the code range. The stage
+* output is near PTAT over R, which keeps the core's gm steady over
+* temperature, so its spread over the corners follows res_high_po.
+
+* DAC diode, 21 uA at mid code, weak inversion for a log-law Widlar
+xmd   bias  bias  vss   vss  sky130_fd_pr__nfet_01v8     w=20    l=1     nf=2  ad=5.8     as=5.8     pd=41.16   ps=41.16
+* gate filters keep the mirrors' noise out of the band: pole near 57 MHz
+xcfb  bias  vss   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* first Widlar, 16x the diode, 4.1 uA
+xmw1  pw    bias  sw1   vss  sky130_fd_pr__nfet_01v8     w=320   l=1     nf=32 ad=92.8    as=92.8    pd=658.56  ps=658.56
+* 39 kOhm
+xrw1  sw1   vss   vss   sky130_fd_pr__res_high_po w=1 l=120
+* PMOS diode of the first stage, long for matching at 4 uA
+xmpw  pw    pw    vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=1     nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
+* pole near 6 MHz
+xcfw  pw    vdd   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* second Widlar, 16x the PMOS diode, 7.1 uA
+xmw2  nm    pw    sw2   vdd  sky130_fd_pr__pfet_01v8     w=32    l=1     nf=8  ad=9.28    as=9.28    pd=68.64   ps=68.64
+* 20 kOhm
+xrw2  vdd   sw2   vdd   sky130_fd_pr__res_high_po w=1 l=60
+
+* ------------------------------------------------------------------
 * bias mirrors
 * ------------------------------------------------------------------
-* input diode, 20.6 uA at mid code, long for mirror accuracy
-xmd   bias  bias  vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-* follower sink, 1x, keeps the follower gm near 0.3 mS
-xms   x     bias  vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=1    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-* feed of the PMOS diode, 5x
-xmn   pgate bias  vss   vss  sky130_fd_pr__nfet_01v8     w=20   l=1    nf=4  ad=5.8    as=5.8    pd=42.32  ps=42.32
-* PMOS diode, 5 um unit fingers
-xmpd  pgate pgate vdd   vdd  sky130_fd_pr__pfet_01v8     w=15   l=0.5  nf=3  ad=4.35   as=4.35   pd=31.74  ps=31.74
-* gyrator node load, 6x, narrow because its drain capacitance is most of Cy
-xmpl  y     pgate vdd   vdd  sky130_fd_pr__pfet_01v8     w=90   l=0.5  nf=18 ad=26.1   as=26.1   pd=190.44 ps=190.44
-* cascode bias feed, one unit finger
-xmpc  cgate pgate vdd   vdd  sky130_fd_pr__pfet_01v8     w=5    l=0.5  nf=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
-* cascode gate diode, strong inversion for about 1 V
-xmcd  cgate cgate vss   vss  sky130_fd_pr__nfet_01v8     w=1.5  l=1    nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+* NMOS diode, 1 um like its copies, so the follower sink keeps its
+* margin at ff_hot where the level shift is largest
+xmnm  nm    nm    vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1     nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
+* pole near 11 MHz
+xcfm  nm    vss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* feed of the PMOS diode, 2.5x, 18 uA
+xmnf  pm    nm    vss   vss  sky130_fd_pr__nfet_01v8     w=5     l=1     nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58
+* PMOS diode, narrow so the load runs near 0.3 V of overdrive
+xmpm  pm    pm    vdd   vdd  sky130_fd_pr__pfet_01v8     w=4.2   l=0.7   nf=1  ad=1.218   as=1.218   pd=8.98    ps=8.98
+* pole near 11 MHz
+xcfp  pm    vdd   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* gyrator node load, 0.38 mA; its drain is most of the gyrator capacitance
+xmpl  y     pm    vdd   vdd  sky130_fd_pr__pfet_01v8     w=98    l=0.7   nf=14 ad=28.42   as=28.42   pd=204.12  ps=204.12
+* level-shift current, 5 uA into the transconductor's gate resistor
+xmpg  g     pm    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.85  l=0.7   nf=1  ad=0.2465  as=0.2465  pd=2.28    ps=2.28
+* cascode bias feed, 10 uA
+xmpc  cas   pm    vdd   vdd  sky130_fd_pr__pfet_01v8     w=2.1   l=0.7   nf=1  ad=0.609   as=0.609   pd=4.78    ps=4.78
+* cascode gate diode, long, so the transconductor keeps 0.18 V or more
+xmcd  cas   cas   vss   vss  sky130_fd_pr__nfet_01v8     w=1.1   l=4     nf=1  ad=0.319   as=0.319   pd=2.78    ps=2.78
+* pole near 23 MHz, so the diode's noise does not reach the gyrator node
+xccs  cas   vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* follower sink, 5x, 38 uA of which 5 uA is the level-shift current
+xms   s     nm    vss   vss  sky130_fd_pr__nfet_01v8     w=10    l=1     nf=1  ad=2.9     as=2.9     pd=20.58   ps=20.58
+
+* ------------------------------------------------------------------
+* feed at the cascode source
+* ------------------------------------------------------------------
+* 0.4 mA of the transconductor's current enters below the cascode, so
+* gm1 can grow without growing the gyrator node's load. The source
+* resistor halves the feed's noise current, and node d has the headroom
+* for its drop at 1.62 V. Short devices keep the capacitance at d, and
+* with it the cascode's pole, low.
+xmpd  d     pm    spd   vdd  sky130_fd_pr__pfet_01v8     w=182   l=0.5   nf=26 ad=52.78   as=52.78   pd=379.08  ps=379.08
+* 0.26 kOhm
+xrpd  vdd   spd   vdd   sky130_fd_pr__res_high_po w=20 l=15
 
 * ------------------------------------------------------------------
 * gyrator
 * ------------------------------------------------------------------
-* transconductor, gm/ID near 18 for 10 mS at 0.6 mA
-xm1   d1    x     vss   vss  sky130_fd_pr__nfet_01v8_lvt w=100  l=0.15 nf=20 ad=29     as=29     pd=211.6  ps=211.6
-* cascode, long so its source pole adds the phase lag that cancels most of the shunt loss
-xm3   y     cgate d1    vss  sky130_fd_pr__nfet_01v8_lvt w=60   l=0.5 nf=12 ad=17.4   as=17.4   pd=126.96 ps=126.96
-* follower back to the port node, short for a small Cgs, small gm because it is the shunt loss
-xm2   vdd   y     x     vss  sky130_fd_pr__nfet_01v8_lvt w=1.5  l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
+* The transconductor's gate sits 0.27 to 0.43 V above the port node, set
+* by the level-shift current through rg and bypassed by cg. This lowers
+* the gyrator node by as much and gives its load the headroom it needs
+* at 1.62 V and -40 C.
+* 69 kOhm, and 0.8 pF to carry the signal past it
+xrg   g     x     vss   sky130_fd_pr__res_high_po w=0.35 l=68
+xcg   g     x     sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* transconductor, 7.5 mS at 0.79 mA, narrow because its gate is most of the port capacitance
+xm1   d     g     vss   vss  sky130_fd_pr__nfet_01v8_lvt w=24    l=0.15  nf=6  ad=6.96    as=6.96    pd=51.48   ps=51.48
+* cascode, 0.22 um so its output conductance adds little series loss at the fast corners
+xm3   y     cas   d     vss  sky130_fd_pr__nfet_01v8_lvt w=32    l=0.22  nf=4  ad=9.28    as=9.28    pd=66.32   ps=66.32
+* follower, 0.70 mS at 33 uA, short for a small gate load on the gyrator node
+xm2   vdd   y     s     vss  sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15  nf=2  ad=3.48    as=3.48    pd=25.16   ps=25.16
+* follower degeneration, 1.4 kOhm; it sets the loss and flattens it over code
+xr2   s     x     vss   sky130_fd_pr__res_high_po w=1 l=3.2
 
-* mirror gate filters, poles near 30 and 100 MHz, so mirror noise stays out of the band
-xcfb  bias  vss   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcfp  pgate vdd   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Phase lead at the gyrator node. The pole at d lags gm1 and gives the
+* port a negative conductance near 2 GHz, most at the slow corners. A
+* gate-oxide capacitor in series with 2.7 kOhm of poly adds a zero that
+* cancels it, and the zero moves down with the resistor corner as the
+* pole does with the bias current.
+xrz   y     z     vss   sky130_fd_pr__res_high_po w=1 l=7
+* 17 fF of gate oxide, which does not follow the MIM corner
+xmcz  vss   z     vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1     nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
 
-* coupling capacitor, 4.1 pF, keeps DC off the port
-xcc   port  x     sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* coupling capacitor, 11 pF, keeps DC off the port. It is large because
+* its reactance in series with the inductance sets the noise current at
+* 0.8 GHz.
+xcc   port  x     sky130_fd_pr__cap_mim_m3_1 w=75 l=75
+
+* ------------------------------------------------------------------
+* wire loads
+* ------------------------------------------------------------------
+* wire load estimate
+cwx   x     vss   5f
+* wire load estimate
+cwy   y     vss   5f
+* wire load estimate
+cwd   d     vss   5f
 
 .ends active_inductor

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------
-* gm_replica.spice  quarter-scale input stage with test current
+* gm_replica.spice  full-scale input stage with test current
 * ------------------------------------------------------------------
-.subckt gm_replica bias en test vrep vref vdd vss
+.subckt gm_replica bias_cg vbn vcas itest en track test vrep vref vdd vss
 
 * ------------------------------------------------------------------
 * control inverters
@@ -10,78 +10,90 @@ xmie1 enb   en    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1  ad=
 xmie2 enb   en    vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
 xmit1 testb test  vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xmit2 testb test  vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
+xmtk1 trackb track vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmtk2 trackb track vss  vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 * ------------------------------------------------------------------
-* bias and enable
+* sink, on the main stage's bias diode
 * ------------------------------------------------------------------
-* feed switch, opens the diode when disabled
-* A PMOS is placed beside the NMOS pass device because the diode sits near
-* 1.1 V at code 31, where the NMOS alone cannot pass the DAC current.
-xmen  nb    en    bias  vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-xmenp nb    enb   bias  vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-* bias diode, same as the main stage
-xmd   nb    nb    vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=1    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-* mirror gate clamp, holds every NMOS mirror off when disabled
-xmoff nb    enb   vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-* gate filter, same pole as the main stage
-xcf   nb    vss   sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* The sink's gate is switched onto the main stage's diode, so the two
+* sinks share one diode and differ only by their own mismatch.
+xmgs  sgate en    bias_cg vss sky130_fd_pr__nfet_01v8    w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+* PMOS beside the NMOS pass device, the diode sits near 1 V at code 31 and 1.98 V
+xmgsp sgate enb   bias_cg vdd sky130_fd_pr__pfet_01v8    w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+* gate clamp, holds the sink off when disabled
+xmgof sgate enb   vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+* sink, equal to the main one
+xms   vrep  sgate vss   vss  sky130_fd_pr__nfet_01v8     w=20   l=1    nf=20 ad=5.8    as=5.8    pd=51.6   ps=51.6
 * vrep clamp, defines the node when disabled
 xmclr vrep  enb   vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * ------------------------------------------------------------------
-* quarter-scale stage
+* common-gate device and load
 * ------------------------------------------------------------------
-* sink, 6 unit fingers
-xms   vrep  nb    vss   vss  sky130_fd_pr__nfet_01v8     w=6    l=1    nf=6  ad=1.74   as=1.74   pd=15.48  ps=15.48
-* centring sink, half the test current
-* The idle current is raised by half the test current so that the 20% test
-* step is centred on the bias. A one-sided step reads the chord conductance
-* near 90% of the bias, which is about 5% low.
-xmsc  vrep  nb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.6  l=1    nf=1  ad=0.174  as=0.174  pd=1.78   ps=1.78
-* CG, a quarter of the main one
-xmcg  outr  gater vrep  vss  sky130_fd_pr__nfet_01v8_lvt w=6    l=0.15 nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58
-* booster, a quarter of the main one
-xmb   gater vrep  vss   vss  sky130_fd_pr__nfet_01v8_lvt w=22   l=0.15 nf=4  ad=6.38   as=6.38   pd=46.32  ps=46.32
-* enable headers, a quarter of the main stage's always-on ones
-xmhd  vdd_d enb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=20   l=0.15 nf=4  ad=5.8    as=5.8    pd=42.32  ps=42.32
-xmhl  vdd_l enb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=100  l=0.15 nf=20 ad=29     as=29     pd=211.6  ps=211.6
-* 4 x 324 ohm in series, the real part of the main drain load at 1.6 GHz
-* The main CG drain sees R_D in parallel with about 120 fF at 1.6 GHz, and
-* the short CG carries that load into the input conductance. A DC test
-* cannot see the capacitance, so the replica gets the real part instead.
-xrd1  vdd_d rd1   vss   sky130_fd_pr__res_high_po w=4  l=2.7
-xrd2  rd1   rd2   vss   sky130_fd_pr__res_high_po w=4  l=2.7
-xrd3  rd2   rd3   vss   sky130_fd_pr__res_high_po w=4  l=2.7
-xrd4  rd3   outr  vss   sky130_fd_pr__res_high_po w=4  l=2.7
-* 4 x R_L in series
-xrl1  vdd_l rl1   vss   sky130_fd_pr__res_high_po w=16 l=3.08
-xrl2  rl1   rl2   vss   sky130_fd_pr__res_high_po w=16 l=3.08
-xrl3  rl2   rl3   vss   sky130_fd_pr__res_high_po w=16 l=3.08
-xrl4  rl3   gater vss   sky130_fd_pr__res_high_po w=16 l=3.08
+* CG, equal to the main one
+xmcg  outr  gater vrep  vss  sky130_fd_pr__nfet_01v8_lvt w=48   l=0.15 nf=8  ad=13.92  as=13.92  pd=100.64 ps=100.64
+* about 440 ohm, near the real part of the main drain load at 1.6 GHz
+* The main CG drain sees its 600 ohm R_D in parallel with the gain stage's
+* input at 1.6 GHz, and the short CG carries that load into the input
+* conductance. A DC test cannot see the capacitance, so the replica gets a
+* smaller resistor, set where its error is centred over code and corner.
+xrd   vdd_d outr  vss   sky130_fd_pr__res_high_po w=4  l=4.05
+* enable header, equal to the main stage's always-on one
+xmhd  vdd_d enb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=80   l=0.15 nf=16 ad=23.2   as=23.2   pd=169.28 ps=169.28
+
+* ------------------------------------------------------------------
+* booster
+* ------------------------------------------------------------------
+* coupling, equal to the main one
+xcc   vrep  bgr   sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* track switch, ties the gate to the shared bias diode while a code settles
+* No resistor feeds the gate, so the held bias sees the test step fully.
+* vbn sits near 0.8 V, where neither half conducts well at ss_cold, so the
+* gate with its 2 pF must be settled by a wide pair within the 50 ns trial
+* cycle. The PMOS is twice the NMOS so their channel charges cancel.
+xmtn  bgr   track vbn   vss  sky130_fd_pr__nfet_01v8     w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xmtp  bgr   trackb vbn  vdd  sky130_fd_pr__pfet_01v8     w=8    l=0.15 nf=2  ad=2.32   as=2.32   pd=17.16  ps=17.16
+* booster and cascode, equal to the main ones
+xmb   bdr   bgr   vss   vss  sky130_fd_pr__nfet_01v8_lvt w=121  l=0.15 nf=22 ad=35.09  as=35.09  pd=254.76 ps=254.76
+xmc   gater vcas  bdr   vss  sky130_fd_pr__nfet_01v8_lvt w=121  l=0.25 nf=22 ad=35.09  as=35.09  pd=254.76 ps=254.76
+* R_L, equal to the main one
+xrl   vdd_l gater vss   sky130_fd_pr__res_high_po w=22 l=3.08
+* enable header, equal to the main stage's always-on one
+xmhl  vdd_l enb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=400  l=0.15 nf=80 ad=116    as=116    pd=846.4  ps=846.4
 
 * ------------------------------------------------------------------
 * test current
 * ------------------------------------------------------------------
-* 0.2 x the replica sink, one finger of the five-finger unit gives 25 uA at mid code
-xmtn  tp    nb    vss   vss  sky130_fd_pr__nfet_01v8     w=1.2  l=1    nf=1  ad=0.348  as=0.348  pd=2.98   ps=2.98
-xmtp  tp    tp    vdd   vdd  sky130_fd_pr__pfet_01v8     w=20   l=1    nf=4  ad=5.8    as=5.8    pd=42.32  ps=42.32
-* PMOS gate clamp to vdd when disabled
+* receiver of the DAC's i_rep, five unit fingers
+xmtd  itest itest vss   vss  sky130_fd_pr__nfet_01v8     w=5    l=1    nf=5  ad=1.45   as=1.45   pd=11.9   ps=11.9
+* gate clamp, holds the test mirrors off when disabled
+xmtof itest enb   vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+* 20 fingers, 4 x i_rep = 0.2 x the sink current
+xmtn2 tp    itest vss   vss  sky130_fd_pr__nfet_01v8     w=20   l=1    nf=20 ad=5.8    as=5.8    pd=51.6   ps=51.6
+* centring sink, 10 fingers for half the test current
+* The idle current is raised by half the test current so that the step
+* swings the CG current symmetrically about its bias, and the chord
+* conductance equals the small-signal one to second order.
+xmsc  vrep  itest vss   vss  sky130_fd_pr__nfet_01v8     w=10   l=1    nf=10 ad=2.9    as=2.9    pd=25.8   ps=25.8
+* PMOS diode and two equal sources, long and wide because their ratio is the measurement
+xmtpd tp    tp    vdd   vdd  sky130_fd_pr__pfet_01v8     w=40   l=2    nf=8  ad=11.6   as=11.6   pd=84.64  ps=84.64
 xmpof tp    en    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-* equal sources for the replica node and the reference
-xmt1  t1    tp    vdd   vdd  sky130_fd_pr__pfet_01v8     w=20   l=1    nf=4  ad=5.8    as=5.8    pd=42.32  ps=42.32
-xmt2  t2    tp    vdd   vdd  sky130_fd_pr__pfet_01v8     w=20   l=1    nf=4  ad=5.8    as=5.8    pd=42.32  ps=42.32
+xmt1  t1    tp    vdd   vdd  sky130_fd_pr__pfet_01v8     w=40   l=2    nf=8  ad=11.6   as=11.6   pd=84.64  ps=84.64
+xmt2  t2    tp    vdd   vdd  sky130_fd_pr__pfet_01v8     w=40   l=2    nf=8  ad=11.6   as=11.6   pd=84.64  ps=84.64
 * steering pairs, the current goes to vss while test is low so the sources stay saturated
-xms1  vrep  testb t1    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmx1  vss   test  t1    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xms2  vref  testb t2    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmx2  vss   test  t2    vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xms1  vrep  testb t1    vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xmx1  vss   test  t1    vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xms2  vref  testb t2    vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xmx2  vss   test  t2    vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * ------------------------------------------------------------------
 * reference
 * ------------------------------------------------------------------
-* R_ref, 201.5 ohm, half an LSB below 4 x 50.7 ohm
-* The search keeps a bit while the replica is below target and leaves
-* Re(Zin) 0 to 1 LSB high, so the target is moved half an LSB (0.63%).
-xrref vref  vss   vss   sky130_fd_pr__res_high_po w=8  l=3.675
+* R_ref, four 201.5 ohm units in parallel, 50.4 ohm
+xrr1  vref  vss   vss   sky130_fd_pr__res_high_po w=8  l=3.79
+xrr2  vref  vss   vss   sky130_fd_pr__res_high_po w=8  l=3.79
+xrr3  vref  vss   vss   sky130_fd_pr__res_high_po w=8  l=3.79
+xrr4  vref  vss   vss   sky130_fd_pr__res_high_po w=8  l=3.79
 
 .ends gm_replica

@@ -8,7 +8,7 @@
 * Latch
 * ------------------------------------------------------------------
 * The pair is low-threshold because the preamplifier sets its common
-* mode near 1 V, which leaves little VGS at ss_cold and 1.62 V.
+* mode near 0.75 V, which leaves little VGS at ss_cold and 1.62 V.
 xmtail   tail    strobe  vss     vss  sky130_fd_pr__nfet_01v8     w=1    l=0.3  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak tail, slow integration and small kickback
 xm1      dip     inp     tail    vss  sky130_fd_pr__nfet_01v8_lvt w=12   l=0.5  nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16  $ long and wide for a few mV of offset
 xm2      din     inn     tail    vss  sky130_fd_pr__nfet_01v8_lvt w=12   l=0.5  nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16  $ matches xm1

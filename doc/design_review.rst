@@ -147,3 +147,139 @@ tt --at vdd=1.62`` and ``--at vdd=1.98``.
        aborts to code 10000 with the replica, preamp, test current and
        strobe off and done low.
      - logic testbench (all three sequences)
+
+3. Review of the first circuit
+==============================
+
+The first circuit was reviewed from its netlists and its sign-off run, with
+extra runs of other seeds at tt and ss_hot and a .noise run by device. The
+architecture was revised for each finding, and the revision was reviewed
+again (R20 to R24). The table keeps each finding with the fix taken in the
+circuit and the row or run that covers it. The figures quoted as outcomes
+are schematic, from the runs named in section 2 of the README. Cases S1 and
+S2 of section 2 are closed by the fixes of R11 and R14 below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The booster's load returned to vdd with its gate on the input node,
+       so its current followed the supply (1.86 to 4.77 mA from 1.62 to
+       1.98 V) and the search railed at code 31 at both hot corners.
+     - high
+     - The booster's gate is AC-coupled from the input node through 2 pF
+       and fed from vbn through 20 kohm. vbn is the core diode of a
+       constant-gm reference (gm_bias), and the booster drives the CG gate
+       through a cascode whose gate holds its V_DS at the diode's.
+     - rows booster_supply, cg_gate_headroom, boost_factor, gm_bias_start
+   * - R12
+     - The trimmed Re(Zin) spread 43.2 to 54.1 ohm over eight seeds while
+       the untrimmed value spread 48.3 to 50.1 ohm.
+     - high
+     - The replica is full scale. Its sink hangs on the main stage's own
+       diode, its booster on the same vbn, and its two test currents come
+       from one long PMOS mirror. Every main-to-replica pair has its
+       sigma from the kit's mismatch model in the budget of
+       doc/notes/input_stage.rst.
+     - rows rin_mismatch, rin_sigma, code_margin_mismatch; mismatch bench
+   * - R13
+     - At tt the search left 47.2 ohm against the 50.7 ohm target, and the
+       replica missed the RF conductance by up to -4.5% at the slow
+       corners.
+     - high
+     - The replica's drain resistor is set where its error is centred over
+       code and corner, and the startup bench measures R_ref in the same
+       run and prints the error of the trimmed Re(Zin) against the target
+       it sets.
+     - rows replica_error_code0, _code16, _code31, rin_centring
+   * - R14
+     - The comparator's estimated noise was 95 uV rms against a 62 uV LSB.
+     - high
+     - See R24 and R25. The comparator is held to a third of the LSB that
+       the replica gives at each corner.
+     - row comparator_noise
+   * - R15
+     - The active inductor's port capacitance resonated with it at
+       1.6 GHz, so it added capacitance above that, and at ss_hot the input
+       never crossed zero susceptance.
+     - medium
+     - A new cell with 24 fF of port capacitance, inductive from about
+       0.3 GHz to above 2.4 GHz at every corner and code.
+     - rows ai_inductive_code0, _code16, _code31, input_resonance
+   * - R16
+     - NF was 7.9 dB at ss_hot and 6.7 dB at ff_hot.
+     - high
+     - R11 first, then a wider booster (121 um, about 38 mS) and a 600 ohm
+       R_D, from the noise table by device at tt, ss_hot and ff_hot.
+     - row nf; noise table in doc/notes/input_stage.rst
+   * - R17
+     - make cal ran nine simulations, printed the code in decimal and failed
+       on the typical-only power row.
+     - medium
+     - make sim and make cal run one simulation without mismatch samples
+       and print one line with the code in binary and Re(Zin) before and
+       after trim. The line fails only when the simulation did.
+     - tests/test_report.py
+   * - R18
+     - The results table hid a railed search.
+     - low
+     - The README's results table gives the chosen code and the untrimmed
+       Re(Zin) beside the trimmed value at each corner.
+     - README, section 2
+   * - R19
+     - One 0.42 um finger copied a hundred times biased the gain stage, and
+       one seed at ss_hot kept 0.6 dB of gain.
+     - high
+     - The amplifier is ten 4.2 um fingers at 0.18 um, copied from one
+       finger of its own size at 200 uA, which a 1:10 PMOS mirror of i_gain
+       feeds. The amplifier current's sigma against ten times the diode's
+       is 3.8% over 30 seeds at tt (mismatch bench).
+     - rows gain_mismatch_slow, mismatch_gain_bias
+   * - R20
+     - One high-pass time constant could not serve both the replica, whose
+       held gate must not leak during the step, and the main stage, whose
+       gate must settle before done.
+     - high
+     - The replica's booster gate has no resistor and is tied to vbn by a
+       switch while each trial code settles. The main booster's 20 kohm
+       feed with its 2 pF coupling settles in 40 ns.
+     - rows replica_error_code0, _code16, _code31; logic testbench (track)
+   * - R21
+     - With a fixed booster current A would fall to about 1.9 at ff_hot and
+       NF reach 7.1 dB.
+     - high
+     - Constant-gm bias (R11). A stays within 2.36 to 2.61 over the
+       corners.
+     - rows boost_factor, nf
+   * - R22
+     - Five bits could not span the corners with A following R_L.
+     - high
+     - Constant-gm bias keeps A, and the DAC's coded outputs copy the
+       reference's current too, so the CG's gm tracks R_ref in part and the
+       code spans what is left.
+     - rows code_margin, code_margin_mismatch, code_step
+   * - R23
+     - The booster's mirror ratio followed the supply through its V_DS.
+     - medium
+     - Cascoded booster, with a cascoded reference diode.
+     - row booster_supply
+   * - R24
+     - A noise source injected at the comparator would be cancelled by the
+       offset storage and is an ideal source between blocks.
+     - medium
+     - No source is added. The comparator's noise is an estimate from
+       .noise with the sampling capacitors' kT/C, held by its own row.
+     - row comparator_noise
+   * - R25
+     - The comparator bench decided an 8.6 mV step with a 0.3 mV LSB that
+       the design never produced.
+     - medium
+     - The comparator bench takes the step and LSB of a real gm_replica in
+       the same run, at that corner.
+     - rows comparator_positive, comparator_negative

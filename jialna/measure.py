@@ -104,6 +104,40 @@ def delta_max(network, span=STABILITY_HZ):
     return float(np.max(delta[keep]))
 
 
+def _input_impedance(network, coupling_f, z0):
+    if coupling_f <= 0:
+        raise MeasurementError("input impedance: the coupling capacitance must be positive")
+    omega = 2 * np.pi * network.f
+    s11 = network.s[:, 0, 0]
+    return z0 * (1 + s11) / (1 - s11) - 1 / (1j * omega * coupling_f)
+
+
+def input_resistance_ohm(network, coupling_f, at_hz, z0=50.0):
+    """Re(Zin) at at_hz behind the port's series coupling capacitor,
+    interpolated between the two nearest frequencies."""
+    if not network.f[0] <= at_hz <= network.f[-1]:
+        raise MeasurementError(f"input impedance: {at_hz:.4g} Hz is outside the data")
+    zin = _input_impedance(network, coupling_f, z0)
+    return float(np.interp(at_hz, network.f, zin.real))
+
+
+def input_resonance_hz(network, coupling_f, span=BAND_HZ, z0=50.0):
+    """Frequency where the input susceptance behind the port's series
+    coupling capacitor falls through zero from inductive to capacitive,
+    interpolated. Fails where it never does between the data's ends."""
+    zin = _input_impedance(network, coupling_f, z0)
+    susceptance = np.imag(1 / zin)
+    rising = np.nonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))[0]
+    if rising.size == 0:
+        raise MeasurementError(
+            f"input resonance: the susceptance never crosses zero from {network.f[0]:.4g} "
+            f"to {network.f[-1]:.4g} Hz")
+    k = rising[-1]
+    f0, f1 = network.f[k], network.f[k + 1]
+    b0, b1 = susceptance[k], susceptance[k + 1]
+    return float(f0 + (f1 - f0) * (-b0) / (b1 - b0))
+
+
 # ------------------------------------------------------------------
 # Tables written by wrdata with wr_vecnames and wr_singlescale
 # ------------------------------------------------------------------

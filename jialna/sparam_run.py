@@ -25,8 +25,15 @@ set ngbehavior=hsa
 """
 
 
+RESET_CODE = 0b10000
+
+
 class RunError(Exception):
     pass
+
+
+def code_bits(code):
+    return " ".join(f"bit{bit}={(code >> bit) & 1}" for bit in range(5))
 
 
 def environment(name):
@@ -101,12 +108,18 @@ def main():
         if printed(calibration, "done") != 1:
             raise RunError("done never rose in the calibration run, so no code was chosen")
         code = int(printed(calibration, "code"))
-        bits = " ".join(f"bit{bit}={(code >> bit) & 1}" for bit in range(5))
-        ngspice(expand(MEASURE_DECK, folder, [f".param {bits}"]), folder, "measure")
-
+        ngspice(expand(MEASURE_DECK, folder, [f".param {code_bits(code)}"]), folder, "measure")
         network = measure.read_touchstone(folder / "sparam.s2p")
         frequency, inoise = measure.read_noise(folder / "noise.dat")
         figures = sparam_post.figures(network, frequency, inoise)
+
+        # the same path at the reset code, for Re(Zin) before trim
+        untrimmed = folder / "untrimmed"
+        untrimmed.mkdir(exist_ok=True)
+        (untrimmed / ".spiceinit").write_text(SPICEINIT)
+        ngspice(expand(MEASURE_DECK, folder, [f".param {code_bits(RESET_CODE)}"]), untrimmed, "measure")
+        figures["rin_untrimmed_ohm"] = sparam_post.untrimmed_rin_ohm(
+            measure.read_touchstone(untrimmed / "sparam.s2p"))
     except (RunError, measure.MeasurementError) as error:
         print(f"sparam_run: {error}", file=sys.stderr)
         return 1

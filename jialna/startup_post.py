@@ -10,13 +10,43 @@ import numpy as np
 from jialna import measure
 
 TONE_HZ = 1.6e9
-ENABLE_S = 100e-9
-UNTRIMMED_START_S = 50e-9
-TONE_START_S = 2.2e-6
-TRIMMED_START_S = 2.21e-6
+ENABLE_S = 300e-9
+UNTRIMMED_START_S = 250e-9
+TONE_START_S = 2.4e-6
+TRIMMED_START_S = 2.41e-6
 QUIET_LEAST_S = 100e-9
 CODE_BITS = ["v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
-COLUMNS = ["time", "v(src)", "i(vsense)", "v(emf)", "v(load)", "v(done)", "v(en)", "i(vsupply)"] + CODE_BITS
+REF_VOLTAGE = "v(xdut.vref)"
+REF_CURRENT = "@m.xdut.xreplica.xms2.msky130_fd_pr__pfet_01v8[id]"
+COLUMNS = (["time", "v(src)", "i(vsense)", "v(emf)", "v(load)", "v(done)", "v(en)", "i(vsupply)"]
+           + CODE_BITS + [REF_VOLTAGE, REF_CURRENT])
+CODE_TOP = 31
+
+# Trimmed Re(Zin) that R_ref asks for, against R_ref itself. The design
+# puts 50.7 ohm at tt on an R_ref of 51.55 ohm, and the calibration makes
+# Re(Zin) follow R_ref over the corners.
+TARGET_TT_OHM = 50.7
+R_REF_TT_OHM = 51.55
+TEST_ON_FRACTION = 0.3
+SETTLED_FRACTION = 0.02
+
+
+def reference_ohm(table, start, stop):
+    """R_ref from its own test current and voltage between start and stop,
+    median over the samples where the test current is on and within 2% of
+    its median, so the switching edges are left out."""
+    time = table["time"]
+    inside = (time >= start) & (time <= stop)
+    current = np.abs(table[REF_CURRENT][inside])
+    voltage = table[REF_VOLTAGE][inside]
+    if current.size == 0 or current.max() <= 0:
+        raise measure.MeasurementError("no test current reached R_ref during the calibration")
+    on = current >= TEST_ON_FRACTION * current.max()
+    level = np.median(current[on])
+    settled = on & (np.abs(current - level) <= SETTLED_FRACTION * level)
+    if np.count_nonzero(settled) < 3:
+        raise measure.MeasurementError("the test current through R_ref never settled")
+    return float(np.median(voltage[settled] / current[settled]))
 
 
 def figures(table, vdd):
@@ -44,15 +74,22 @@ def figures(table, vdd):
         code = 2 * code + int(table[name][end] > half)
 
     supply = -table["i(vsupply)"]
+    rin = measure.real_impedance_ohm(time, table["v(src)"], table["i(vsense)"], TONE_HZ, TRIMMED_START_S)
+    rref = reference_ohm(table, enable, done)
+    target = TARGET_TT_OHM * rref / R_REF_TT_OHM
     return {
         "gain_db": measure.gain_db(time, table["v(load)"], table["v(emf)"], TONE_HZ, TRIMMED_START_S),
-        "rin_ohm": measure.real_impedance_ohm(time, table["v(src)"], table["i(vsense)"], TONE_HZ, TRIMMED_START_S),
+        "rin_ohm": rin,
         "rin_untrimmed_ohm": measure.real_impedance_ohm(
             time, table["v(src)"], table["i(vsense)"], TONE_HZ, UNTRIMMED_START_S),
         "cal_time_us": (done - enable) * 1e6,
         "quiet_out_mvpp": measure.peak_to_peak(time, table["v(load)"], done, quiet_stop) * 1e3,
         "power_mw": vdd * measure.mean_over(time, supply, done, quiet_stop) * 1e3,
         "code": code,
+        "code_margin": min(code, CODE_TOP - code),
+        "rref_ohm": rref,
+        "rin_target_ohm": target,
+        "rin_error_pct": (rin / target - 1) * 100,
     }
 
 

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------
 
 .subckt jialna_cal clk rst_n en cmp code4 code3 code2 code1 code0
-+ rep_en sample test strobe done vdd vss
++ rep_en track sample test strobe done vdd vss
 
 * ------------------------------------------------------------------
 * Inputs
@@ -22,7 +22,7 @@ acmp   [cmp]   [cmp_d]   cal_input
 .model jialna_cal_logic d_cosim simulation="ivlng"
 + sim_args=["$ROOT/logic/build/jialna_cal_cosim.vvp"]
 alogic [cmp_d en_d rst_n_d clk_d]
-+      [done_d rep_en_d strobe_d test_d sample_d code4_d code3_d code2_d code1_d code0_d]
++      [done_d rep_en_d track_d strobe_d test_d sample_d code4_d code3_d code2_d code1_d code0_d]
 +      jialna_cal_logic
 
 * ------------------------------------------------------------------
@@ -32,6 +32,7 @@ alogic [cmp_d en_d rst_n_d clk_d]
 + t_rise=100p t_fall=100p input_load=1f
 adone   [done_d]   [done_a]   cal_output
 arep    [rep_en_d] [rep_en_a] cal_output
+atrack  [track_d]  [track_a]  cal_output
 astrobe [strobe_d] [strobe_a] cal_output
 atest   [test_d]   [test_a]   cal_output
 asample [sample_d] [sample_a] cal_output
@@ -44,6 +45,7 @@ acode0  [code0_d]  [code0_a]  cal_output
 * Output drivers
 xdone   done_a   vss vss vdd vdd done   sky130_fd_sc_hd__buf_2
 xrep    rep_en_a vss vss vdd vdd rep_en sky130_fd_sc_hd__buf_2
+xtrack  track_a  vss vss vdd vdd track  sky130_fd_sc_hd__buf_2
 xstrobe strobe_a vss vss vdd vdd strobe sky130_fd_sc_hd__buf_2
 xtest   test_a   vss vss vdd vdd test   sky130_fd_sc_hd__buf_2
 xsample sample_a vss vss vdd vdd sample sky130_fd_sc_hd__buf_2

@@ -10,6 +10,7 @@ module jialna_cal (
     input  logic       cmp,
     output logic [4:0] code,
     output logic       rep_en,
+    output logic       track,
     output logic       sample,
     output logic       test,
     output logic       strobe,
@@ -17,13 +18,14 @@ module jialna_cal (
 );
 
     localparam logic [4:0] MID_CODE     = 5'b10000;
-    localparam logic [2:0] START_CYCLES = 3'd6;
+    localparam logic [2:0] START_CYCLES = 3'd4;
     localparam logic [2:0] FINAL_CYCLES = 3'd4;
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         IDLE,
         START,
         TRIAL,
+        HOLD,
         SAMPLE,
         TEST,
         STROBE,
@@ -63,6 +65,7 @@ module jialna_cal (
             bit_index <= 3'd0;
             code      <= MID_CODE;
             rep_en    <= 1'b0;
+            track     <= 1'b0;
             test      <= 1'b0;
             strobe    <= 1'b0;
             done      <= 1'b0;
@@ -72,6 +75,7 @@ module jialna_cal (
             bit_index <= 3'd4;
             code      <= MID_CODE;
             rep_en    <= 1'b1;
+            track     <= 1'b1;
             test      <= 1'b0;
             strobe    <= 1'b0;
             done      <= 1'b0;
@@ -81,6 +85,7 @@ module jialna_cal (
             count     <= 3'd0;
             code      <= MID_CODE;
             rep_en    <= 1'b0;
+            track     <= 1'b0;
             test      <= 1'b0;
             strobe    <= 1'b0;
             done      <= 1'b0;
@@ -95,6 +100,11 @@ module jialna_cal (
                 end
 
                 TRIAL: begin
+                    state <= HOLD;
+                    track <= 1'b0;
+                end
+
+                HOLD: begin
                     state <= SAMPLE;
                 end
 
@@ -117,8 +127,9 @@ module jialna_cal (
                         count  <= 3'd1;
                         rep_en <= 1'b0;
                     end else begin
-                        state               <= TRIAL;
-                        bit_index           <= bit_index - 3'd1;
+                        state                  <= TRIAL;
+                        track                  <= 1'b1;
+                        bit_index              <= bit_index - 3'd1;
                         code[bit_index - 3'd1] <= 1'b1;
                     end
                 end
@@ -141,14 +152,14 @@ module jialna_cal (
     // Sampling phase
     // ------------------------------------------------------------------
     // sample is retimed to the falling edge, high from the middle of the
-    // trial cycle to the middle of the sample cycle. The preamplifier's
-    // storage switches are then open half a cycle before the test current
-    // starts, so no part of either step is stored with the offset.
+    // hold cycle to the middle of the sample cycle. It rises half a cycle
+    // after track falls, and the storage switches are open half a cycle
+    // before the test current starts.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             sample <= 1'b0;
         end else begin
-            sample <= (state == TRIAL) && en_sync[1];
+            sample <= (state == HOLD) && en_sync[1];
         end
     end
 

@@ -5,11 +5,12 @@
 
 module jialna_cal_cosim (
     input  logic [3:0] din,
-    output logic [9:0] dout
+    output logic [10:0] dout
 );
 
     logic [4:0] code;
     logic       rep_en;
+    logic       track;
     logic       sample;
     logic       test;
     logic       strobe;
@@ -22,12 +23,13 @@ module jialna_cal_cosim (
         .cmp    (din[3]),
         .code   (code),
         .rep_en (rep_en),
+        .track  (track),
         .sample (sample),
         .test   (test),
         .strobe (strobe),
         .done   (done)
     );
 
-    assign dout = {done, rep_en, strobe, test, sample, code};
+    assign dout = {done, rep_en, track, strobe, test, sample, code};
 
 endmodule

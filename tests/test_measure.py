@@ -229,3 +229,61 @@ def test_garbled_noise_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasurementError, match="unparsed"):
         measure.read_noise(path)
+
+
+# ------------------------------------------------------------------
+# Input resonance behind the port's coupling capacitor
+# ------------------------------------------------------------------
+# A shunt L of 40 nH with 0.5 pF and 50 ohm, behind 47 pF in series,
+# resonates at 1/(2 pi sqrt(LC)) = 1.1254 GHz.
+
+def input_network(inductance, capacitance, coupling=47e-12, frequency=None):
+    if frequency is None:
+        frequency = np.linspace(0.1e9, 4e9, 400)
+    omega = 2 * np.pi * frequency
+    yin = 1 / 50 + 1j * omega * capacitance + 1 / (1j * omega * inductance)
+    zin = 1 / yin + 1 / (1j * omega * coupling)
+    s11 = (zin - 50) / (zin + 50)
+    return network_from(frequency, s11, np.full_like(s11, 0.1), np.full_like(s11, 0.01), np.zeros_like(s11))
+
+
+def test_input_resonance_of_known_lc():
+    f0 = measure.input_resonance_hz(input_network(40e-9, 0.5e-12), 47e-12)
+    assert f0 == pytest.approx(1 / (2 * math.pi * math.sqrt(40e-9 * 0.5e-12)), rel=2e-3)
+
+
+def test_input_resonance_quarter_capacitance_doubles():
+    low = measure.input_resonance_hz(input_network(40e-9, 0.5e-12), 47e-12)
+    high = measure.input_resonance_hz(input_network(40e-9, 0.125e-12), 47e-12)
+    assert high == pytest.approx(2 * low, rel=5e-3)
+
+
+def test_input_resonance_keeps_the_coupling_out():
+    # Left in, 47 pF in series would move the zero crossing well away.
+    f0 = measure.input_resonance_hz(input_network(40e-9, 0.5e-12, coupling=5e-12), 5e-12)
+    assert f0 == pytest.approx(1.1254e9, rel=2e-3)
+
+
+def test_input_never_resonating_fails():
+    frequency = np.linspace(0.1e9, 4e9, 400)
+    omega = 2 * np.pi * frequency
+    zin = 1 / (1 / 50 + 1j * omega * 0.5e-12) + 1 / (1j * omega * 47e-12)
+    s11 = (zin - 50) / (zin + 50)
+    network = network_from(frequency, s11, np.full_like(s11, 0.1), np.full_like(s11, 0.01), np.zeros_like(s11))
+    with pytest.raises(measure.MeasurementError, match="never crosses zero"):
+        measure.input_resonance_hz(network, 47e-12)
+
+
+def test_input_resistance_of_known_network():
+    frequency = np.linspace(0.1e9, 4e9, 391)
+    omega = 2 * np.pi * 1.6e9
+    yin = 1 / 50 + 1j * omega * 0.5e-12 + 1 / (1j * omega * 40e-9)
+    expected = (1 / yin).real
+    rin = measure.input_resistance_ohm(input_network(40e-9, 0.5e-12, frequency=frequency), 47e-12, 1.6e9)
+    assert rin == pytest.approx(expected, rel=1e-3)
+    assert rin < 50
+
+
+def test_input_resistance_outside_data_fails():
+    with pytest.raises(measure.MeasurementError, match="outside the data"):
+        measure.input_resistance_ohm(input_network(40e-9, 0.5e-12), 47e-12, 5e9)

@@ -13,6 +13,7 @@ module jialna_cal_tb;
     logic       cmp;
     logic [4:0] code;
     logic       rep_en;
+    logic       track;
     logic       sample;
     logic       test;
     logic       strobe;
@@ -32,6 +33,7 @@ module jialna_cal_tb;
         .cmp    (cmp),
         .code   (code),
         .rep_en (rep_en),
+        .track  (track),
         .sample (sample),
         .test   (test),
         .strobe (strobe),
@@ -44,6 +46,9 @@ module jialna_cal_tb;
     assign cmp = (code <= target);
 
     real        sample_fall = 0.0;
+    real        track_fall = 0.0;
+    real        test_rise = 0.0;
+    int         code_steps = 0;
 
     always @(posedge strobe) strobes = strobes + 1;
     always @(posedge sample) samples = samples + 1;
@@ -55,6 +60,31 @@ module jialna_cal_tb;
         check("sample fell 20 ns before test", $realtime - sample_fall >= 20.0);
     end
     always @(posedge done) done_time = $realtime;
+
+    // The replica's booster gate tracks its bias while a trial code settles,
+    // and is held from before the offset is stored until the decision.
+    always @(negedge track) track_fall = $realtime;
+    always @(posedge sample) begin
+        check("track low when sample rises", track === 1'b0);
+        check("track fell 20 ns before sample", $realtime - track_fall >= 20.0);
+    end
+    always @(posedge test) begin
+        test_rise = $realtime;
+        check("track low when test rises", track === 1'b0);
+    end
+    // The steps settle for a whole cycle before the latch is strobed
+    always @(posedge strobe) begin
+        check("track low when strobe rises", track === 1'b0);
+        check("test high when strobe rises", test === 1'b1);
+        check("test rose 50 ns before strobe", $realtime - test_rise >= 45.0);
+    end
+    always @(code) begin
+        #1;
+        if (rep_en === 1'b1) begin
+            code_steps = code_steps + 1;
+            check("track high while a trial code settles", track === 1'b1);
+        end
+    end
 
     // ------------------------------------------------------------------
     // Checks
@@ -70,7 +100,7 @@ module jialna_cal_tb;
     task automatic check_parked(input string what);
         check({what, ": code at mid"}, code === 5'b10000);
         check({what, ": controls low"},
-              {rep_en, sample, test, strobe, done} === 5'b00000);
+              {rep_en, track, sample, test, strobe, done} === 6'b000000);
     endtask
 
     task automatic wait_cycles(input int cycles);
@@ -95,6 +125,7 @@ module jialna_cal_tb;
         wait_cycles(4);
         check("start: code at mid", code === 5'b10000);
         check("start: replica on", rep_en === 1'b1);
+        check("start: booster gate tracking", track === 1'b1);
         check("start: done cleared", done === 1'b0);
         fork : watch
             begin
@@ -111,9 +142,9 @@ module jialna_cal_tb;
         cycles = (done_time - en_time) / PERIOD;
         check($sformatf("target %0d: final code %0d", value, code), code === value);
         check($sformatf("target %0d: %0.2f cycles to done", value, cycles),
-              cycles > 31.0 && cycles <= 33.0);
+              cycles > 34.0 && cycles <= 36.0);
         check("done: replica off", rep_en === 1'b0);
-        check("done: phases low", {sample, test, strobe} === 3'b000);
+        check("done: phases low", {track, sample, test, strobe} === 4'b0000);
         check("five strobes", strobes == 5);
         check("five samples", samples == 5);
     endtask
@@ -173,6 +204,7 @@ module jialna_cal_tb;
         check_parked("idle after reset mid-search");
         calibrate(5'd21, 3.0);
 
+        $display("trial code steps checked = %0d", code_steps);
         $display("failures = %0d", failures);
         if (failures > 0) $fatal(1, "jialna_cal_tb failed");
         $finish;
