@@ -15,10 +15,12 @@ vc2    code2 0 0
 vc1    code1 0 0
 vc0    code0 0 0
 
-* one constant-gm reference and DAC for each copy of the inductor
+* Each copy of the inductor has its own constant-gm reference and DAC,
+* as in the amplifier, so the two copies share no bias node.
 iref   vddd  iref  20u
 xgmb   vbn   vcas  icode vddd 0 gm_bias
 xdac   iref  icode code4 code3 code2 code1 code0 bias_dac_out ibcg ibrep ibgain ibbuf vddd 0 bias_dac
+* DAC current probe
 vbias  bias_dac_out bias 0
 irefr  vddd  irefr 20u
 xgmbr  vbnr  vcasr icoder vddd 0 gm_bias

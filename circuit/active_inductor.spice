@@ -9,8 +9,8 @@
 * The DAC current passes through two Widlar stages in series, so the
 * cell's currents move 14% from code 0 to code 31 while the DAC's move
 * 2.7 times, and the inductance holds over the code range. The stage
-* output is near PTAT over R, which keeps the core's gm steady over
-* temperature, so its spread over the corners follows res_high_po.
+* output is near PTAT over R, which holds the core's gm within about
+* 10% over temperature, so its spread over the corners follows res_high_po.
 
 * DAC diode, 21 uA at mid code, weak inversion for a log-law Widlar
 xmd   bias  bias  vss   vss  sky130_fd_pr__nfet_01v8     w=20    l=1     nf=2  ad=5.8     as=5.8     pd=41.16   ps=41.16

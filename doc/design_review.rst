@@ -209,7 +209,7 @@ S2 of section 2 are closed by the fixes of R11 and R14 below.
        1.6 GHz, so it added capacitance above that, and at ss_hot the input
        never crossed zero susceptance.
      - medium
-     - A new cell with 24 fF of port capacitance, inductive from about
+     - A new cell with 31 to 40 fF of port capacitance, inductive from about
        0.3 GHz to above 2.4 GHz at every corner and code.
      - rows ai_inductive_code0, _code16, _code31, input_resonance
    * - R16

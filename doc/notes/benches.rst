@@ -45,3 +45,31 @@ At ss_cold and ss_hot the active inductor is capacitive over the whole sweep,
 so a ``meas ... when`` on Im(Z) failed and voided the bench's other figures.
 The self-resonance is now searched in a control loop, which reports 0 where
 the cell is never inductive and the sweep's top where it stays inductive.
+
+2.5 Tian probe copies on the bias of the stage under test
+---------------------------------------------------------
+
+The two boost-loop copies of the input_stage bench first took vbn and vcas
+from the same gm_bias as the stage under test, and their DACs followed the
+swept code bit 4. The probes' AC drive then reached the stage under test
+through the shared bias nets, and the input conductance fell by 2% from code
+15 to code 16, so the conductance step read negative. Each copy now has a
+constant-gm reference and a DAC of its own at code 16.
+
+2.6 Plot names after a reset
+----------------------------
+
+The comparator bench measures the replica's step and LSB in a first
+transient, sets the drive's parameters with alterparam and reloads the
+circuit with reset. After the reset ngspice numbered the later plots on
+(ac2 in place of ac1), so names such as ac1.preamp_gain failed. The bench
+now keeps every figure in a variable as soon as its analysis ends.
+
+2.7 R_ref from the startup run
+------------------------------
+
+The startup bench measures R_ref from the voltage on vref and the current
+of its steering switch, so the centring target comes from the same run.
+The switch current overshoots at every edge, and a window taken from 90% of
+the largest current held only those spikes. The post script now takes the
+median over the samples within 2% of the current's median level.

@@ -13,15 +13,18 @@ steps is larger: the replica node step (vrep) or the reference resistor step
 step is larger, that is when the replica conductance is too small, and the
 bit is then kept.
 
-The comparator is a preamplifier (circuit/preamp.spice) followed by a
-StrongARM latch (circuit/strongarm.spice). vrep and vref sit about 0.7 V
-apart, so both are coupled through equal 2 pF MIM capacitors. While sample is
-high each input gate of the preamplifier is tied to its own drain, so the
-capacitors store the pair's offset against the quiescent node levels. Once
-sample is low only the two steps reach the pair. The preamplifier outputs sit
-near 1 V at every corner, where the low-threshold pair of the latch conducts
-at ss_cold. The latch drives a NAND set-reset latch, so cmp holds its
-decision while strobe is low.
+The replica's booster gate is tied to its bias by the track switch while
+each trial code settles, and held on its coupling capacitor from before the
+offset is stored until the decision, so the test step sees the full boost
+(doc/notes/input_stage.rst).
+
+The comparator is a three-stage offset-storing preamplifier
+(circuit/preamp.spice) followed by a StrongARM latch
+(circuit/strongarm.spice), described in doc/notes/comparator.rst. While
+sample is high every stage stores its offset and its input's idle level, so
+only the two steps reach the latch, after a gain of about 2000. The latch
+drives a NAND set-reset latch, so cmp holds its decision while strobe is
+low.
 
 In the testbenches the logic runs in Icarus through ngspice d_cosim
 (logic/jialna_cal.spice). Every output leaves through a sky130_fd_sc_hd__buf_2
@@ -42,6 +45,7 @@ en         in                     rising edge starts a calibration
 cmp        in                     latch decision, 1 when the vrep step is larger
 code[4:0]  out        10000       bias code, trial code during the search
 rep_en     out        0           replica and preamplifier enable
+track      out        0           replica booster gate tied to its bias
 sample     out        0           offset storage phase, falling-edge register
 test       out        0           test current on
 strobe     out        0           latch evaluates while high
@@ -67,20 +71,25 @@ table gives the cycles that follow, at 50 ns a cycle.
 =====================================  ======  ===============================
 Step                                   Cycles  Outputs
 =====================================  ======  ===============================
-start                                  6       code 10000, rep_en high
-trial, for each of five bits           1       bit set in code
-sample                                 1       sample high from the middle of
-                                               the trial cycle to the middle
-                                               of this one
+start                                  4       code 10000, rep_en and track
+                                               high
+trial, for each of five bits           1       bit set in code, track high
+hold                                   1       track low, sample rises in the
+                                               middle of the cycle
+sample                                 1       sample falls in the middle of
+                                               the cycle
 test                                   1       test high
 decide                                 1       strobe high, test high
 final                                  4       final code, rep_en low
 done                                   \-      done high
 =====================================  ======  ===============================
 
-On the edge that ends the decide cycle, cmp is registered into the bit under
-test, strobe and test fall, and the next trial code is applied. done rises 32
-to 33 cycles after en, depending on the phase of en against clk.
+track falls half a cycle before sample rises, sample falls half a cycle
+before the test current starts, and the steps settle for a whole cycle
+before the strobe. On the edge that ends the decide cycle, cmp is
+registered into the bit under test, strobe and test fall, and the next trial
+code is applied with track high. done rises 35 to 36 cycles after en,
+depending on the phase of en against clk.
 
 With en low after done, code and done are held, and a new rising edge starts
 again from 10000. A falling en during the search aborts it, with code at
@@ -100,41 +109,21 @@ the hd buffers are supplied by signoff.
 .. code-block:: spice
 
    .include $ROOT/logic/jialna_cal.spice
-   xcal clk rst_n en cmp code4 code3 code2 code1 code0 rep_en sample test
-   + strobe done vdd vss jialna_cal
+   xcal clk rst_n en cmp code4 code3 code2 code1 code0 rep_en track sample
+   + test strobe done vdd vss jialna_cal
 
 Any deck that contains the comparator must set ``.option reltol=1e-4``
-(section 6.3).
+(section 6.5).
 
 5 Results
 =========
 
-The figures below are schematic, from ``signoff sim signoff/jialna.toml
-comparator --corner tt`` and ``signoff sim signoff/jialna.toml cal_smoke
---corner tt`` (tt, 1.8 V, 27 C). The noise figure is an estimate from
-.noise, since transient devices are silent. It adds the preamplifier noise
-at the sampled bias, integrated from 1 MHz to 10 GHz, to the kT/C noise of
-both sampling capacitors at 85 C. The latch noise is not included.
-
-=======================  ==========  =========================================
-Figure                   Value       Bench
-=======================  ==========  =========================================
-cmp_pos_correct          1           comparator, +0.5 LSB (0.15 mV)
-cmp_neg_correct          1           comparator, -0.5 LSB
-cmp_decision_ns          0.69        comparator
-preamp_gain              9.6         comparator, at 85 C
-preamp_ua                192         comparator
-preamp_off_na            0.8         comparator
-cmp_noise_uv_rms         95          comparator, estimate
-cal_time_us              1.61        cal_smoke
-code                     21          cal_smoke, target code 21
-=======================  ==========  =========================================
-
-cal_smoke runs the logic with the real preamplifier and latch, fed by
-behavioural replica and reference steps. It also finds target codes 0, 10 and
-31, and finds 21 at ss_cold and ff_hot. The comparator bench decides
-correctly at ss_cold, ss_hot, ff_cold and ff_hot, and at tt with 1.62 V and
--40 C. The logic testbench (``make -C logic test``) reports no failures.
+The comparator's figures are in doc/notes/comparator.rst. cal_smoke runs the
+logic with the real preamplifier and latch, fed by behavioural replica and
+reference steps of 5 mV with 1.4% a code from 50 ohm. The logic testbench
+(``make -C logic test``) checks every target code, the timing of track,
+sample, test and strobe in every bit, and the outputs after reset, abort and
+done. The figures of the whole loop are in the README's results.
 
 6 Design notes
 ==============
@@ -157,7 +146,27 @@ decisions of -0.5, +0.5 and -0.5 LSB all came out 1. A NAND input loads its
 node with a gate capacitance that depends on the stored state. Two inverters
 now sit between each latch node and its NAND input.
 
-6.3 Solver tolerance
+6.3 Track switch too slow at ss_cold
+------------------------------------
+
+With a minimum-size track switch the search ended three codes low at
+ss_cold, 3.7% under its target. vbn sits near 0.8 V there, where neither
+half of the transmission gate conducts well, and the booster's gate with its
+2 pF did not settle within the trial cycle after a code step, so the held
+bias was left from the previous code. The input_stage bench could not show
+it, since it starts from an operating point. The switch is now 4 um NMOS
+and 8 um PMOS, and the search ends within 0.5% of its target at ss_cold.
+
+6.4 Strobe 25 ns after the test current
+---------------------------------------
+
+With four cycles a bit, the track phase left the test current only 25 ns
+before the strobe. At ss_hot the preamplifier's stages reached about 45% of
+the step by then, and the noise estimate rose to 0.36 LSB. A fifth cycle a
+bit restores a whole cycle of settling, and the start phase was cut from six
+to four cycles, so done still rises at about 1.8 us.
+
+6.5 Solver tolerance
 --------------------
 
 The latch resolves about 1 mV, which is below the default reltol on nodes
@@ -171,9 +180,7 @@ sets it.
 
 The following have not been run or are not yet covered:
 
-- Mismatch. The latch offset is divided by a preamplifier gain of about 10
-  only, and no mismatch sample has been run.
-- The latch's own noise, divided by the preamplifier gain, is left out of
-  cmp_noise_uv_rms.
+- The latch's own noise, divided by the preamplifier gain of about 2000, is
+  left out of cmp_noise_lsb.
 - The Verilator testbench, the reset test for unknown outputs and the
   OpenROAD flow of jialna_cal.

@@ -6,11 +6,12 @@ Gain stage and test buffer
 =========
 
 The gain stage is a cascoded common-source NMOS amplifier with a res_high_po
-load. Its input is AC-coupled through a 1 pF MIM capacitor, and its gate is
-biased from ``iref`` through a one-finger diode and a 21 kohm res_high_po
-resistor. The amplifier is 100 copies of the diode finger, so its current
-follows ``iref``. The cascode has its gate on vdd and keeps the Miller part of
-the input capacitance small.
+load. Its input is AC-coupled through a 1 pF MIM capacitor. ``iref`` is
+copied ten times by a PMOS mirror into a diode of one amplifier finger
+(4.2 um at 0.18 um, 200 uA), which biases the gate through a 21 kohm
+res_high_po resistor. The amplifier is ten copies of that finger, so its
+current (2 mA) follows ``iref``. The cascode has its gate on vdd and keeps the
+Miller part of the input capacitance small.
 
 The test buffer is an NMOS source follower (nfet_01v8_lvt) that is DC-coupled
 to the gain stage output. Its sink is a 250:1 mirror of ``iref`` with a
@@ -106,3 +107,18 @@ of the amplifier would make the ratio exact and are left open.
 ngspice reads a ``*`` after the value of a capacitor as a parameter and stops.
 The wire load estimate comment is therefore placed on the line above each
 capacitor.
+
+3.3 Gain lost to the bias diode's mismatch
+------------------------------------------
+
+The first stage was biased from one 0.42 um finger at 20 uA, copied a
+hundred times. In a run of other seeds at ss_hot one seed kept 0.6 dB of
+gain, because the diode's V_GS rose by 160 mV, the amplifier's current
+pulled its DC-coupled output to 0.57 V and the buffer's sink left
+saturation. The amplifier is now ten 4.2 um fingers at 0.18 um, copied from
+one finger of its own size fed with 200 uA by a 1:10 PMOS mirror of
+``iref``. The sigma of the amplifier's current against ten times the
+diode's is 3.8% over 30 seeds at tt (``signoff sim signoff/jialna.toml
+mismatch --corner tt``, figure gain_bias_pct), and the whole amplifier's
+gain over eight seeds at ss_cold and ss_hot is held by the row
+gain_mismatch_slow.

@@ -1,155 +1,231 @@
-=====================================
-Input stage and active inductor notes
-=====================================
+=========================
+Input stage and replica
+=========================
 
-1 Design
+1. Design
+=========
+
+The input node is the source of a common-gate (CG) device, 48 um of
+nfet_01v8_lvt at 0.15 um, whose gate a common-source booster drives in
+antiphase, so the input conductance is about (1+A)·gm_cg. A sink of 20 unit
+fingers, mirrored from the DAC's ``i_cg`` through a 1 um diode, sets the CG
+current (0.42 mA at tt and mid code). The CG runs near weak inversion, so
+its gm follows its current and the code. Its drain load R_D is 600 ohm.
+
+The booster (121 um, 22 fingers of 5.5 um) sees the input through a 2 pF
+MIM capacitor and takes its gate bias from ``vbn`` through 20 kohm, which
+settles the high-pass in 40 ns. Its drain reaches the CG gate through a
+cascode whose gate ``vcas`` holds the booster's V_DS at that of the bias
+diode, and R_L (65 ohm) returns the CG gate to vdd. ``vbn`` is the core
+diode of gm_bias, a constant-gm reference on res_high_po (doc/notes/
+gm_bias.rst), so gm_B follows 1/R and A = gm_B·R_L is a ratio of like
+resistors. A stays within 2.36 to 2.61 over the corners.
+
+The DAC's coded outputs copy the constant-gm reference's ``icode`` current
+too, so the CG's gm follows R_ref in part over the corners, and the code
+trims what is left. The DC levels have one owner each. The CG gate sits at
+vdd - I_B·R_L, the input node one V_GS below it, and the CG's V_DS is
+V_GS + I_B·R_L - I_CG·R_D, which the supply does not move.
+
+The replica (circuit/gm_replica.spice) is a full-scale copy of the stage,
+powered only while ``en`` is high. Its sink is switched onto the main
+stage's own diode, its booster's gate is tied to the shared ``vbn`` by a
+transmission gate while ``track`` is high, and its cascode shares ``vcas``.
+With ``track`` low the booster's gate holds its bias on the coupling
+capacitor, so the test step sees the full boost. Two equal PMOS sources,
+copied from the DAC's ``i_rep`` at 0.2 of the sink current, are steered
+into the replica node and into R_ref (four 206 ohm res_high_po units in
+parallel, 51.5 ohm at tt). A sink of half the test current raises the
+replica's idle current, so the step swings the CG current symmetrically
+about its bias. The replica's drain resistor is about 440 ohm, the real
+part of the main drain load at 1.6 GHz, which a DC test cannot see.
+
+The calibration keeps a bit while the replica's step is larger than the
+reference's, so the search ends with the replica's conductance at
+1/R_ref. The main stage's Re(Zin) at 1.6 GHz then follows R_ref, and the
+design puts 50.7 ohm at tt.
+
+2. Ports
 ========
 
-The input node is the source of a common-gate (CG) device whose gate is driven
-in antiphase by a common-source booster, so the input conductance is about
-(1+A)·gm_cg. A DAC-mirrored sink sets the CG current. The active inductor is a
-cascoded common-source transconductor and a source follower, with a PMOS load
-on the gyrator node, and it reaches the input node through a 4.1 pF MIM
-capacitor.
+The stage and the replica have the ports below.
 
-The gm replica is a quarter-scale copy of the stage with switched test
-currents into the replica node and into the reference resistor. Three details
-make its settled test step track the main stage at 1.6 GHz. The idle current
-carries an extra half test current, so the 20% step is centred on the bias.
-Each of its four drain resistors is 324 ohm, the real part of the main drain
-load at 1.6 GHz, in place of 400 ohm. The bias feed switch is a transmission
-gate. R_ref is 201.5 ohm, half an LSB below 4 x 50.7 ohm, which centres the
-quantisation of the search on the target.
+=========  ================================================================
+Port       Function
+=========  ================================================================
+in         input node (main stage)
+out        CG drain, to the gain stage (main stage)
+bias       sink diode, takes ``i_cg`` (main stage); ``bias_cg`` on the
+           replica, which hangs on the same node
+vbn        booster gate bias from gm_bias
+vcas       booster cascode gate from gm_bias
+itest      ``i_rep`` from the DAC, sets the test current (replica)
+en         replica powered, sink and test mirrors on (replica)
+track      booster gate tied to ``vbn`` (replica)
+test       test current into vrep and vref, else to vss (replica)
+vrep       replica node, to the preamplifier (replica)
+vref       R_ref node, to the preamplifier (replica)
+=========  ================================================================
 
-The figures below were simulated at tt, 1.8 V and 27 C with
-``signoff sim signoff/jialna.toml active_inductor --corner tt`` and
-``signoff sim signoff/jialna.toml input_stage --corner tt`` on the schematic. The replica
-error is taken from the settled test steps, as the comparator sees them, and
-its small-signal value at idle is printed beside it.
+3. Performance
+==============
 
-.. list-table::
-   :header-rows: 1
+The figures below are schematic, from the run ``signoff run
+signoff/jialna.toml`` of 2026-12-24 on bench/input_stage.sp, which drives
+the stage from 50 ohm through the 300 fF pad with its active inductor, loads
+it with the gain stage, and takes its currents from gm_bias and bias_dac at
+each code. The replica's error is its settled test step, as the comparator
+sees it, against the main stage's Re(Yin) at 1.6 GHz. The booster's supply
+change is taken from 1.62 to 1.98 V at the corner's process and
+temperature.
 
-   * - Figure
-     - Value
-   * - active inductor L at 1.6 GHz, port capacitance removed
-     - 77.6 nH
-   * - active inductor loss at 1.6 GHz
-     - 0.41 mS
-   * - active inductor port capacitance
-     - 127 fF
-   * - active inductor self-resonance
-     - 1.60 GHz
-   * - active inductor noise share at 0.8 GHz
-     - 0.30
-   * - Re Y at the input, codes 0, 16 and 31
-     - 14.6, 20.0 and 23.2 mS
-   * - change of Re Y per code at code 16 (``lsb_pct``)
-     - 1.26 %
-   * - R_ref (``rref_ohm``)
-     - 201.5 ohm
-   * - replica against main stage, codes 0, 16 and 31 (``rep_error_pct``)
-     - -1.8, -1.0 and -2.7 %
-   * - boost loop gain at 100 MHz, code 16 (``loop_gain_db``)
-     - -2.3 dB
-   * - boost loop phase margin, code 16 (``loop_pm_deg``)
-     - 135 degrees
-   * - booster current at 1.62, 1.8 and 1.98 V
-     - 1.86, 3.27 and 4.77 mA
-   * - booster current change from 1.62 to 1.98 V (``ib_supply_pct``)
-     - 89 %
+===================================  ======  =======  ======  =======  ======  =====
+Figure                               tt      ss_cold  ss_hot  ff_cold  ff_hot  unit
+===================================  ======  =======  ======  =======  ======  =====
+Re(Yin) at 1.6 GHz, code 0           13.50   12.87    12.02   14.85    14.05   mS
+Re(Yin) at 1.6 GHz, code 16          20.28   19.76    18.29   21.74    20.35   mS
+Re(Yin) at 1.6 GHz, code 31          24.56   24.44    22.35   25.89    23.94   mS
+conductance step a code, code 16     1.68    1.84     1.76    1.53     1.47    %
+replica error, code 0                -0.08   0.51     0.37    -0.39    -0.79   %
+replica error, code 16               0.23    0.56     0.58    0.50     0.02    %
+replica error, code 31               0.52    0.72     1.00    1.11     0.78    %
+replica step, code 16                4.00    2.65     4.22    3.74     5.79    mV
+one LSB of the step difference       73.1    58.7     86.3    52.9     75.3    uV
+booster current, code 16             4.15    2.94     4.07    4.12     5.82    mA
+booster current change, 1.62-1.98 V  3.26    2.92     3.91    3.25     4.35    %
+CG V_DS less V_DSAT, code 31         0.57    0.68     0.57    0.58     0.47    V
+vdd less CG gate, code 31            0.30    0.24     0.35    0.25     0.37    V
+input node, code 16                  0.78    0.61     0.54    1.04     0.95    V
+boost loop gain at 100 MHz           -5.2    -5.8     -6.7    -4.4     -5.3    dB
+boost loop phase margin              136     133      134     140      142     deg
+===================================  ======  =======  ======  =======  ======  =====
 
-The boost loop is probed with a Tian probe between the booster drain and the CG
-gate in a copy of the cell held in the testbench, which prints its DC offset
-from the cell (``tian_copy_offset_mv``). The loop gain is 6.9 dB at low
-frequency, where the 20 pF source coupling isolates the input node, and falls
-through 0 dB near 70 MHz as the source loads the node. It is no higher than
--6.1 dB from 0.3 to 10 GHz. The phase margin is 137 degrees at ff_cold and 147
-degrees at ss_hot.
+The boost loop is probed from 10 MHz up with a Tian probe between the
+cascode's drain and the CG gate, in two copies of the cell held in the
+testbench, each with a bias and DAC of its own. The coupling high-pass
+lowers the loop gain below a few MHz, and the loop gain peaks near 5 dB
+where the 20 pF source coupling isolates the input node.
 
-2 Design failures
-=================
+4. Mismatch budget
+==================
 
-2.1 Active inductor shunt loss
-------------------------------
+Every device that sets the ratio between the main stage and the replica
+has its random ratio from the kit's mismatch model, over 30 fixed seeds at
+tt in bench/mismatch.sp (``signoff sim signoff/jialna.toml mismatch --corner
+tt``, the same seeds as the mismatch rows of the run above). The table
+multiplies each by its sensitivity of the trimmed Re(Zin). The sink's
+share follows gm_cg's exponent in its current, 0.58 at tt, which is the
+conductance step a code (1.68%) over the current step a code (2.91%). The
+booster's and R_L's shares are A/(1+A) = 0.71 of their ratio. Quantisation
+is one LSB over the square root of 12, and the comparator's decision noise
+is its .noise estimate in LSB (0.21 at tt).
 
-With a 0.15 um cascode the inductor showed 1.2 mS of shunt loss at 1.6 GHz,
-more than twice the 0.5 mS allowed. The follower's own gm accounts for only
-0.35 mS of it. Lengthening the cascode to 0.5 um adds phase lag at its source,
-which cancels most of the remaining loss and brings it to 0.41 mS. The
-cancellation depends on that pole, so the loss must be checked at every corner.
+=====================================  ===========  ===========  ============
+Pair                                   Ratio sigma  Sensitivity  Re(Zin) share
+=====================================  ===========  ===========  ============
+main and replica sinks, shared diode   0.54 %       0.58         0.31 %
+main and replica CG, equal current     0.01 %       1            0.01 %
+main and replica boosters, shared vbn  0.50 %       0.71         0.35 %
+main and replica R_L                   0.59 %       0.71         0.42 %
+test-current sources, one mirror       0.61 %       1            0.61 %
+R_ref against its nominal              0.33 %       1            0.33 %
+quantisation, centred                  1.68 % LSB   0.29         0.49 %
+comparator decision noise (estimate)   0.21 LSB     1.68 %       0.36 %
+root sum of squares                                              1.12 %
+=====================================  ===========  ===========  ============
 
-2.2 Active inductor mirror noise
---------------------------------
+The budget is 2%. The coupling capacitors, the drain resistors and the
+cascodes were not sampled here. The DAC's ``i_cg`` against ``i_rep`` drops
+out, because the replica's sink hangs on the main stage's diode and the test
+current's absolute value cancels between the two steps. Over the eight seeds
+at tt of the run above, the trimmed Re(Zin) spreads 50.16 to 51.27 ohm
+(sigma over mean 0.75%), while the untrimmed value spreads 46.19 to
+49.19 ohm, so the calibration narrows the spread. The transient has no
+device noise, so those runs carry no comparator noise.
 
-The first cut added 0.53 to the noise factor at 0.8 GHz. Most of it came from
-the bias diode and the PMOS diode feed, whose noise reaches the gyrator node
-multiplied by the mirror ratios. MIM filters on both mirror gates, with poles
-near 30 and 100 MHz, brought the share to 0.30.
+5. Noise
+========
 
-2.3 Compressed code range
--------------------------
+The table gives the largest shares of the output noise by device at 0.8 and
+2.4 GHz, from .noise on the whole path at the calibrated code, in the run
+above (``python3 -m jialna.noise_table build/signoff/jialna/spec/sparam``).
+The noise figure is 5.08 and 5.13 dB at tt, 5.74 and 6.30 dB at ss_hot, and
+5.83 and 5.57 dB at ff_hot, at 0.8 and 2.4 GHz.
 
-A CG of 16 um at 0.8 mA works in strong inversion, and its gm rose only 35%
-over the code range. Its rising V_GS lowered the booster current at the same
-time, so the input conductance moved only from 19.2 to 22.0 mS and fell again
-above code 24. The CG was widened to 24 um and run at 0.49 mA in moderate
-inversion, and the booster was narrowed to 88 um, which gives 14.6 to 23.2 mS
-with 1/50.7 ohm at code 15.
+==========================  ===========  ===========  ===========
+Device                      tt           ss_hot       ff_hot
+                            0.8 / 2.4    0.8 / 2.4    0.8 / 2.4
+==========================  ===========  ===========  ===========
+CG (xinput.xmcg)            22.9 / 29.8  27.3 / 32.5  22.1 / 28.7
+booster (xinput.xmb)        22.8 / 24.6  27.4 / 26.5  20.1 / 22.1
+R_D (xinput.xrd)            13.1 / 13.0  13.1 / 11.5  11.9 / 12.5
+sink (xinput.xms)           8.9 / 8.6    6.7 / 5.5    9.9 / 10.5
+inductor (xinductor.xm1)    9.3 / 0.8    5.1 / 0.3    10.2 / 1.0
+gain stage (xgain.xm_amp)   6.2 / 8.9    6.4 / 9.9    6.9 / 9.5
+R_L (xinput.xrl)            5.4 / 6.1    5.6 / 5.6    5.5 / 6.3
+inductor load (xmpl)        2.7 / 0.3    1.4 / 0.1    3.2 / 0.4
+==========================  ===========  ===========  ===========
 
-2.4 Wire load comments
-----------------------
+Shares are in % of the output noise power, the source excluded. The first
+circuit's NF was 7.9 dB at ss_hot, with the booster's current at 1.2 mA
+there. Constant-gm bias now holds A within 2.36 to 2.61 and the booster at
+33.7 to 44.4 mS over the corners (gm_bias bench, same run), and R_D is
+600 ohm against the first circuit's 400 ohm.
 
-ngspice rejects a trailing ``*`` comment on an instance line. The
-``* wire load estimate`` mark is therefore placed on the line above each
-estimated capacitor.
+6. Design failures
+==================
 
-2.5 Replica bias feed switch
-----------------------------
+6.1 Booster set by the supply
+-----------------------------
 
-The replica read 10.9% low at code 31. Its bias diode sits at 1.07 V there,
-and the NMOS feed switch, with its gate at vdd, could not pass the DAC current,
-so the replica ran at 85% of its scaled current. A PMOS in parallel, driven
-from the inverted enable, makes the feed a transmission gate and restores the
-current at every code.
+The first circuit returned the booster's load to vdd with its gate on the
+input node, so its current was (vdd - V_GS,B - V_GS,CG)/R_L and moved from
+1.86 to 4.77 mA between 1.62 and 1.98 V at tt. The gate is now AC-coupled
+and biased from the constant-gm diode, with a cascode. The current moves
+by 2.9 to 4.4% over the supply range.
 
-2.6 One-sided test step
------------------------
+6.2 Calibration that widened the spread
+---------------------------------------
 
-The test current lowers the replica CG current by 20%, so the step measured
-the chord conductance near 90% of the bias, 4.7% below the small-signal value.
-A sink of half the test current (0.6 unit) was added at the replica node, which
-centres the step on the bias. The small-signal conductance at idle is then
-about 3% high, which is why the error is taken from the settled steps.
+The quarter-scale replica had its own sink diode, quarter-size short
+boosters and separate test-current sources, and the trimmed Re(Zin)
+spread 43.2 to 54.1 ohm over eight seeds. The replica is now full scale,
+its sink and booster share the main stage's bias, and the test currents
+come from one long mirror (section 4).
 
-2.7 Drain load not seen by the replica
---------------------------------------
+6.3 Code range across the corners
+---------------------------------
 
-The short CG carries its drain impedance into the input conductance. At
-1.6 GHz the main drain sees R_D in parallel with about 120 fF, while the DC
-test sees the full R_D, which made the main stage 2% stronger at RF than its
-replica. The replica's drain resistors were shortened to 324 ohm each, the real
-part of that load.
+With the DAC on the bench's fixed reference, the CG's gm at a given code
+followed temperature and process, while R_ref followed the resistor corner,
+and the search railed at code 31 at the hot corners (finding R11 of the
+design review). The DAC's coded outputs now copy gm_bias's constant-gm
+current, and the CG was widened from 24 to 48 um to run near weak
+inversion, where its gm follows that current. The sink was then cut to 20
+fingers, which puts the chosen codes at 10 to 21 over the corners in the
+run of section 3.
 
-3 Open points
-=============
+6.4 Booster's noise at ss_hot
+-----------------------------
 
-The residual replica error is the active inductor's loss, which the replica
-cannot see. It is 0.30 mS at code 0, 0.41 mS at code 16 and 1.01 mS at
-code 31, twice its budget there, so the error grows to -2.7% at code 31.
-Without the inductor the replica is within +0.3 to +1.7% of the stage over all
-codes at tt.
+With an 88 um booster at 28 mS, the sparam bench at ss_hot gave NF of
+6.6 dB, and the booster a third of the output noise. The booster was widened
+to 121 um at the same density (38.6 mS at tt) with R_L cut to 65 ohm, which
+keeps A and the CG gate's headroom, and NF at ss_hot is now 6.3 dB.
 
-The booster current is set by (vdd - V_GS,CG - V_GS,b)/R_L, so it follows the
-supply (``ib_supply_pct`` is 89% at tt, 55% at ff_cold and 196% at ss_hot).
-At ss_hot the booster carries 1.21 mA at 1.8 V and the replica error is about
--4.4% at every code. At tt and 1.62 V the replica error is -2.2, -3.3 and
--3.2% at codes 0, 16 and 31, and the input conductance at code 31 is 19.4 mS,
-below the 1/50.7 ohm target.
+6.5 Replica drain resistor
+--------------------------
 
-The self-resonance of the active inductor is 1.6 GHz. A 7 GHz self-resonance
-with 50 nH needs less than 10 fF on the gyrator node, while the transconductor
-alone adds about 60 fF for 10 mS.
+After R_D went to 600 ohm, the input_stage bench showed the replica with
+the earlier 324 ohm drain resistor 5% high at mid code. The main drain's real part at 1.6 GHz is
+lower than R_D because of the gain stage's input capacitance, and the
+replica's resistor was set to about 440 ohm, where the error is centred
+over code and corner.
 
-The CG current at mid code is 0.49 mA and the booster current is 3.3 mA, in
-place of 0.85 mA and 2.0 mA.
+7. Open points
+==============
+
+The replica's error and the booster's gain miss their rows at some
+crossings of the ranges (doc/notes/crossings.rst). The replica's fixed drain
+resistor cannot follow the drain capacitance when the cap corner moves
+against the transistors.

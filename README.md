@@ -3,37 +3,42 @@
 jialna is a wideband low-noise amplifier macro for the 0.8 to 2.4 GHz
 receive path of multi-standard radio chips, on SKY130 with 1.8 V core
 devices. The input is a common-gate stage whose transconductance is
-multiplied by (1+A) by a common-source booster, so a small bias current
-gives a 50 ohm match. A three-transistor gyrator-C active inductor
-resonates out the input capacitance in place of a coil. A common-source
-gain stage with a res_high_po load follows, and a source-follower test
-buffer drives 50 ohm. At start-up a 5-bit current DAC, a 1/4-scale
-replica of the input stage, a comparator and a successive-approximation
-search in SystemVerilog calibrate the input match.
+multiplied by (1+A) by an AC-coupled, cascoded common-source booster, so a
+small bias current gives a 50 ohm match. A constant-gm reference on
+res_high_po biases the booster, so A holds over the corners. A
+three-transistor gyrator-C active inductor resonates out the input
+capacitance in place of a coil. A common-source gain stage with a
+res_high_po load follows, and a source-follower test buffer drives 50 ohm.
+At start-up a 5-bit current DAC, a full-scale replica of the input stage, an
+offset-storing comparator and a successive-approximation search in
+SystemVerilog calibrate the input match to an on-chip reference resistor.
 
 ## 1 Block diagram
 
 ```
  50 ohm --||--+ rf_in (pad 300 fF)
               |
-              +--||-- active_inductor          input_stage        gain_stage     buffer
-              |       gyrator-C, 3 MOS   +---> CG + booster  ---> CS, rhpo ---> SF ---> rf_out --||-- 50 ohm
-              |              ^ i_ai      |           ^ i_cg            ^ i_gain   ^ i_buf
-              +--------------|-----------+           |                 |          |
-                      +------+-----------------------+-----------------+----------+--+
-            iref ---> | bias_dac  5-bit, I = I_base + code x I_lsb                    |
-                      +------+----------------------------------------------^--------+
-                             | i_rep                                        | code[4:0]
-                      +------v---------------+   +-----------+   +----------+---------+
-                      | gm_replica 1/4       |-->| preamp    |-->| strongarm | jialna_cal |<-- clk, rst_n, en
-                      | test current, R_ref  |   | offset    |   | latch     | SAR logic  |--> done
-                      +----------------------+   +-----------+   +-----------+-----------+
+              +--||-- active_inductor          input_stage            gain_stage     buffer
+              |       gyrator-C, 3 MOS   +---> CG + booster     ---> CS, rhpo ---> SF ---> rf_out --||-- 50 ohm
+              |              ^ i_ai      |      ^ i_cg  ^ vbn, vcas        ^ i_gain   ^ i_buf
+              +--------------|-----------+      |       |                  |          |
+                      +------+------------------+--+  +-+--------------+   |          |
+         icode  +---> | bias_dac  5-bit            |  | gm_bias         |  |          |
+         (gm_bias)    | coded: I = (11 + 0.6 code) |  | constant gm,    |  |          |
+            iref ---> | x icode/20 uA; fixed: iref |--| start-up        |  |          |
+                      +------+----------------^----+  +-+--------------+   |          |
+                             | i_rep, i_cg    |code[4:0]| vbn, vcas         |          |
+                      +------v----------------+---------v---+   +----------+---------+
+                      | gm_replica, full scale             |-->| preamp x3 | latch   |<-- clk, rst_n, en
+                      | shared sink diode and vbn, track   |   | jialna_cal SAR      |--> done
+                      | switch, test current, R_ref        |<--| track, test, sample |
+                      +------------------------------------+   +---------------------+
 ```
 
 ## 2 Results
 
 Every figure below is from the schematic, taken from the run
-`signoff run signoff/jialna.toml` of 2026-12-23 that ended SIGNOFF OPEN
+`signoff run signoff/jialna.toml` of 2026-12-24 that ended SIGNOFF OPEN
 (build/signoff/jialna/report.json). The typical column is tt, 1.8 V and
 27 C. The worst column is the worst of the five corners of the
 specification's limits (tt, ss_cold, ss_hot, ff_cold, ff_hot), or of the
@@ -41,25 +46,44 @@ eight fixed-seed mismatch samples at tt.
 
 | Row | Limit | Typical | Worst | Where | Status |
 |---|---|---|---|---|---|
-| function (gain at 1.6 GHz after calibration) | at least 10 dB | 21.7 dB | 18.9 dB | ss_hot | met |
-| S21, 0.8 to 2.4 GHz | at least 10 dB | 19.8 dB | 16.4 dB | ss_hot | met |
-| S11, 0.8 to 2.4 GHz | at most -7 dB | -13.1 dB | -10.9 dB | ss_hot | met |
-| NF, 0.8 to 2.4 GHz, from .noise | at most 6.5 dB | 5.5 dB | 7.9 dB | ss_hot | missed at ss_hot and ff_hot |
-| Re(Zin) at 1.6 GHz after calibration | 40 to 62 ohm | 47.2 ohm | 40.6 ohm | ff_cold | met |
-| Re(Zin), mismatch | 40 to 62 ohm | | 43.2 to 54.1 ohm | 8 samples | met |
-| Re(Zin) before calibration, code 10000 | reported | 48.8 ohm | 40.7 to 63.3 ohm | corners | reported |
-| calibration time after en | at most 2 us | 1.63 us | 1.63 us | every corner | met |
-| Rollett K, 10 MHz to 10 GHz | above 1 | 4961 | 3439 | ff_hot | met |
-| abs(delta), 10 MHz to 10 GHz | below 1 | 0.945 | 0.953 | ff_cold | met |
-| quiet output after calibration | at most 1 mV | 0.25 mV | 0.36 mV | ss_cold | met |
-| power, typical | at most 26 mW | 19.9 mW | | | met |
-| IIP3, typical (stretch) | at least -12 dBm | -17.4 dBm | | | missed |
-| S11 (stretch) | at most -10 dB | -13.1 dB | -10.9 dB | ss_hot | met |
+| function (gain at 1.6 GHz after calibration) | at least 10 dB | 23.8 dB | 22.5 dB | ff_hot | met |
+| S21, 0.8 to 2.4 GHz | at least 10 dB | 21.5 dB | 19.5 dB | ss_hot | met |
+| S11, 0.8 to 2.4 GHz | at most -7 dB | -15.8 dB | -14.1 dB | ss_hot | met |
+| NF, 0.8 to 2.4 GHz, from .noise | at most 6.5 dB | 5.1 dB | 6.3 dB | ss_hot | met |
+| Re(Zin) at 1.6 GHz after calibration | 40 to 62 ohm | 50.7 ohm | 43.1 and 59.4 ohm | ff_cold, ss_hot | met |
+| Re(Zin), mismatch | 40 to 62 ohm | | 50.2 to 51.3 ohm | 8 samples | met |
+| calibration time after en | at most 2 us | 1.78 us | 1.78 us | every corner | met |
+| Rollett K, 10 MHz to 10 GHz | above 1 | 3387 | 1421 | ff_cold | met |
+| abs(delta), 10 MHz to 10 GHz | below 1 | 0.947 | 0.953 | ff_cold | met |
+| quiet output after calibration | at most 1 mV | 1.3 uV | 16 uV | ss_hot | met |
+| power, typical | at most 26 mW | 23.2 mW | | | met |
+| IIP3, typical (stretch) | at least -12 dBm | -19.7 dBm | | | missed |
+| S11 (stretch) | at most -10 dB | -15.8 dB | -14.1 dB | ss_hot | met |
 
-The model, the logic's Verilator and reset benches, its OpenROAD flow,
-the layout and the datasheet are not built yet. signoff/pending lists
-them with every unmet row and its best figure. CI took 70 s of wall
-time on 8 cores for that run.
+The calibration's own rows are below, from the same run. The centring error
+is the trimmed Re(Zin) against the target that the corner's own R_ref sets,
+measured in the same run (50.7 ohm at tt).
+
+| Corner | Code | Re(Zin) before trim (code 10000) | Re(Zin) after trim | Target | Error |
+|---|---|---|---|---|---|
+| tt | 01101 (13) | 48.4 ohm | 50.7 ohm | 50.7 ohm | +0.05% |
+| ss_cold | 01010 (10) | 50.3 ohm | 56.0 ohm | 56.2 ohm | -0.28% |
+| ss_hot | 01010 (10) | 53.6 ohm | 59.4 ohm | 59.0 ohm | +0.55% |
+| ff_cold | 10011 (19) | 45.1 ohm | 43.1 ohm | 42.5 ohm | +1.37% |
+| ff_hot | 10101 (21) | 47.4 ohm | 44.4 ohm | 44.7 ohm | -0.65% |
+
+Over the eight mismatch samples at tt the trimmed Re(Zin) has a sigma over
+mean of 0.75% (limit 2%) with codes 10 steps or more from either end, and
+the untrimmed value spreads 46.2 to 49.2 ohm. The replica's error against
+the main stage is -0.8 to +1.1% at codes 0, 16 and 31 (limit 1.5%), the
+comparator's decision noise is at most 0.25 LSB (an estimate from .noise
+with kT/C, limit a third of an LSB), the input resonance lies at 0.83 to
+1.05 GHz, and the gain over eight seeds at ss_cold and ss_hot is at least
+22.5 dB. Rows missed and parts not built, each with its best figure, are in
+signoff/pending. The crossings of the ranges are in
+doc/notes/crossings.rst. The model, the logic's Verilator and reset
+benches, its OpenROAD flow, the layout and the datasheet are not built yet.
+CI took WALLTIME s of wall time on 8 cores for that run.
 
 ## 3 Use
 
@@ -76,6 +100,20 @@ python3 -m pip install -r requirements.txt
 make sim CORNER=ss VDD=1.62 TEMP=-40
 ```
 
+Both end with one line, for example
+
+```
+startup ff_cold temp=85.0: code 10101 (21), Re(Zin) at 1.6 GHz 47.4 ohm before trim (code 10000), 44.4 ohm after
+```
+
+CORNER picks the limits' corner of that process (ss_cold, ff_cold or tt),
+and VDD and TEMP move its conditions. `signoff sim` judges every row of the
+bench at that condition and prints a miss where a row does not apply there:
+the power row holds at tt only, so at ff with 85 C it prints "power,
+missed" and `signoff sim` itself exits 1. The make targets exit non-zero
+only when the simulation failed, which is when the summary line cannot be
+printed.
+
 Tests:
 
 ```
@@ -86,9 +124,10 @@ The table below lists the make targets.
 
 | Target | Runs |
 |---|---|
-| `make sim CORNER=ss VDD=1.62 TEMP=-40` | the whole amplifier at transistor level: calibration, then S-parameters, .noise and Rollett K |
-| `make cal CORNER=ff TEMP=85` | the start-up transient, printing the chosen code and Re(Zin) |
+| `make sim CORNER=ss VDD=1.62 TEMP=-40` | the whole amplifier at transistor level, one run with no mismatch samples: calibration, then S-parameters, .noise and Rollett K at the chosen code and at code 10000 |
+| `make cal CORNER=ff TEMP=85` | the start-up transient with the logic, one run with no mismatch samples |
 | `make iip3` | the two-tone test at typical |
+| `make crossings` | each block's shortest bench at the crossings of the ranges (doc/notes/crossings.rst), outside CI |
 | `make test` | pytest of the measurement code and the Icarus testbench of the logic |
 | `make signoff` | `signoff run signoff/jialna.toml`, every row at every corner |
 | `make gmid` | regenerates the gm/ID tables in gmid/ from ngspice (about 2 minutes) |
@@ -99,11 +138,12 @@ The table below lists the make targets.
 
 | Folder | Contents |
 |---|---|
-| circuit/ | the eight leaf cells and the two levels above them, hand-written SPICE |
+| circuit/ | the nine leaf cells and the two levels above them, hand-written SPICE (bias_dac.spice is typed out by circuit/bias_dac.py) |
 | logic/ | the calibration logic, its d_cosim wrapper and subcircuit |
 | bench/ | ngspice testbenches and the logic testbench |
 | jialna/ | Python measurement code |
 | gmid/ | gm/ID table generator and its generated tables |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
+| crossings/ | the configuration that adds the crossings of the ranges |
 | doc/ | design review and design notes |
-| tests/ | pytest, with generated cases in tests/cases/ |
+| tests/ | pytest, with generated cases in tests/cases/ and the planted fault's patch in tests/faults/ |
