@@ -187,7 +187,8 @@ S2 of section 2 are closed by the fixes of R11 and R14 below.
        from one long PMOS mirror. Every main-to-replica pair has its
        sigma from the kit's mismatch model in the budget of
        doc/notes/input_stage.rst.
-     - rows rin_mismatch, rin_sigma, code_margin_mismatch; mismatch bench
+     - rows rin_mismatch, rin_sigma, code_margin_mismatch; mismatch bench;
+       a run of other seeds at tt and ss_hot (doc/notes/input_stage.rst)
    * - R13
      - At tt the search left 47.2 ohm against the 50.7 ohm target, and the
        replica missed the RF conductance by up to -4.5% at the slow

@@ -82,53 +82,54 @@ gain of the first two stages, are left out.
 3. Performance
 ==============
 
-The figures below are schematic, from ``signoff sim signoff/jialna.toml
-comparator --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` on
-bench/comparator.sp. The bench drives a 5 mV step with an LSB of 1.2% of it
-(60 uV) from 50 ohm sources, with 2 pF on ``vrep`` and 0.2 pF on ``vref``,
-``vrep`` idle at 0.8 V and ``vref`` at 0 V. It decides -0.5, +0.5 and
--0.5 LSB, four 50 ns cycles each, with the test current on for the last two
-cycles and the strobe in the last. The idle level of ``vrep`` moves by 20 mV
-before the second decision and back before the third. The replica's idle
-level moved by 2.1 mV a code at tt in ``signoff sim signoff/jialna.toml
-input_stage --corner tt``, so 20 mV is more than the eight-code trial step of
-the second bit.
+The figures below are schematic, from the run ``signoff run
+signoff/jialna.toml`` of 2026-12-24 on bench/comparator.sp. The bench first
+runs two real replicas, each with its own gm_bias, DAC and main stage, at
+codes 16 and 17, and takes from them the step of ``vrep`` at code 16 and the
+LSB, the change of the difference between the ``vrep`` and ``vref`` steps
+for one code. It then sets those as the drive's step and LSB (alterparam and
+reset) and drives them from 50 ohm sources, with 2 pF on ``vrep`` and
+0.2 pF on ``vref``, ``vrep`` idle at the replica's own level and ``vref`` at
+0 V. It decides -0.5, +0.5 and -0.5 LSB, with sample high for 50 ns half a
+cycle before the test current, the test current on for two cycles and the
+strobe in the last, as in jialna_cal. The idle level of ``vrep`` moves by
+20 mV before the second decision and back before the third, more than the
+eight-code trial step of the second bit.
 
 ==================================  ======  =======  ======  =======  ======  =====
 Figure                              tt      ss_cold  ss_hot  ff_cold  ff_hot  unit
 ==================================  ======  =======  ======  =======  ======  =====
+replica step, code 16               4.00    2.65     4.22    3.74     5.79    mV
+one LSB of the step difference      73.0    57.9     85.4    53.8     75.8    uV
 decides +0.5 LSB                    1       1        1       1        1
 decides -0.5 LSB, before and after  1       1        1       1        1
-decision noise (estimate)           15.45   12.79    17.49   13.52    18.08   uV
-decision noise (estimate)           0.258   0.213    0.292   0.225    0.301   LSB
-of which amplifying phase           6.74    5.84     8.29    5.67     7.60    uV
-of which stored error               13.90   11.38    15.40   12.28    16.41   uV
-stored offset                       0.69    0.86     0.39    1.07     0.58    uV
-error after a 20 mV idle change     0.80    1.90     0.54    1.23     0.50    uV
-gain at 100 kHz                     1991    2017     1256    2905     1779
-gain at the strobe                  1588    1438     854     2589     1567
+decision noise (estimate)           15.45   12.80    17.47   13.53    18.07   uV
+decision noise (estimate)           0.212   0.221    0.205   0.251    0.238   LSB
+of which amplifying phase           6.74    5.87     8.25    5.68     7.59    uV
+of which stored error               13.90   11.38    15.40   12.28    16.40   uV
+error after a 20 mV idle change     0.80    1.91     0.53    1.24     0.50    uV
+gain at 100 kHz                     1991    2017     1256    2905     1780
+gain at the strobe                  1590    1433     858     2580     1571
 stage 1 gain                        13.7    13.8     11.7    15.7     13.2
-decision time after strobe          1.07    1.35     1.62    0.70     0.89    ns
-output level while storing          0.758   0.774    0.725   0.795    0.762   V
+decision time after strobe          1.03    1.33     1.54    0.71     0.87    ns
 supply current, enabled             3679    2697     2698    5033     4865    uA
 supply current, disabled            1.5     0.02     3.7     0.43     346     nA
 store opens after en                99      113      133     72       83      ns
 ==================================  ======  =======  ======  =======  ======  =====
 
-The stored offset is the output difference before the first test step,
-referred to the input. At the corners it comes from the unequal node
-capacitances. Over 8 fixed-seed mismatch samples
-(``signoff sim signoff/jialna.toml comparator --corner tt,ss_hot --samples 8``)
-every decision is correct, the stored offset is -1.1 to 2.4 uV at tt and -2.4
+The stored offset, the output difference before the first test step
+referred to the input, was 0.4 to 1.1 uV at the five corners with the fixed
+5 mV drive, and comes from the unequal node capacitances. Over 8 fixed-seed mismatch samples
+(``signoff sim signoff/jialna.toml comparator --corner tt,ss_hot --samples 8``,
+run with a fixed 5 mV step and 60 uV LSB before the bench took them from the
+replica) every decision is correct, the stored offset is -1.1 to 2.4 uV at tt and -2.4
 to 2.8 uV at ss_hot, and the noise estimate is 15.3 to 15.5 uV at tt and
 17.2 to 17.7 uV at ss_hot.
 
 ``signoff sim signoff/jialna.toml cal_smoke --corner tt,ss_hot,ff_hot``, which
 runs the calibration logic against behavioural 5 mV steps of 1.4% a code,
-finds the target code 21 at all three corners. In the whole macro,
-``signoff sim signoff/jialna.toml startup --corner tt --samples 0`` ends at
-code 7. At its last trial the replica's step was 0.44% (18 uV) larger than
-the reference step at the strobe, and the comparator kept the bit.
+finds the target code 21 at all three corners. The whole macro's figures are
+in the README.
 
 4. Design notes
 ===============

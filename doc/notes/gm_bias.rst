@@ -13,8 +13,8 @@ asks.
 
 The booster diode is the reference's own core device. It is two booster
 fingers (nfet_01v8_lvt, 2 x 5.5 um, L = 0.15 um) whose gate is ``vbn``, so the
-loop sets the gm of the very device that the 88 um booster copies at 8 times
-its width. A separate diode fed from a core at a lower density would add a
+loop sets the gm of the very device that the 121 um booster copies at 11
+times its width. A separate diode fed from a core at a lower density would add a
 mirror and a second device type between R and the booster, and each would
 move A over the corners.
 
@@ -38,14 +38,19 @@ on ``vbn``, with a kick device from the mirror gate into ``vbn``. Once the
 cell runs, the kick device is off and the pull-up draws 0.8 to 2.4 uA.
 ``vbn`` carries 1.8 pF and ``vcas`` 0.8 pF of MIM decoupling.
 
+A third PMOS of the mirror, 8 of its 12 unit fingers, gives ``icode``, about
+21 uA at tt. The DAC's coded outputs copy it, so the CG and the active
+inductor are biased by the same constant-gm current as the booster.
+
 The ports are listed below.
 
 ======  ==============================================================
 Port    Function
 ======  ==============================================================
-vbn     booster gate bias, to the main booster through its 40 kohm
+vbn     booster gate bias, to the main booster through its 20 kohm
         resistor and to the replica booster through its track switch
 vcas    gate of the booster cascodes
+icode   constant-gm current out, to the DAC's code reference
 vdd     supply
 vss     ground
 ======  ==============================================================
@@ -57,49 +62,50 @@ cascode is sized to it.
 ==================  ============================================================
 Device              Size
 ==================  ============================================================
-booster             nfet_01v8_lvt, w = 88 um, l = 0.15 um, nf = 16
-booster cascode     nfet_01v8_lvt, w = 88 um, l = 0.25 um, nf = 16, gate on vcas
-R_L                 res_high_po, w = 16 um, l = 3.08 um (88.9 ohm at tt)
-gate resistor       res_high_po, w = 0.35 um, l = 39.5 um (40.3 kohm)
+booster             nfet_01v8_lvt, w = 121 um, l = 0.15 um, nf = 22
+booster cascode     nfet_01v8_lvt, w = 121 um, l = 0.25 um, nf = 22, gate on vcas
+R_L                 res_high_po, w = 22 um, l = 3.08 um (64.7 ohm at tt)
+gate resistor       res_high_po, w = 0.35 um, l = 39.5 um (40.3 kohm) in the
+                    testbench, 20 kohm in the input stage
 coupling capacitor  cap_mim_m3_1, 22 um x 22 um (1 pF) in the testbench
 ==================  ============================================================
 
 2. Performance
 ==============
 
-The figures below are schematic, from ``signoff sim signoff/jialna.toml
-gm_bias --corner CORNER`` on bench/gm_bias.sp at each corner. A is the
-booster's gm times R_L, with R_L read from its DC drop in the same run. The
-supply change is the booster current at 1.98 V less that at 1.62 V, over its
-value at the corner's supply. The kick is 40 fC into ``vbn`` from a 1 V step
-through 40 fF, and recovery is the time until ``vbn`` stays within 0.1 mV of
-its value before the kick, the worse of the rising and falling step. Start-up
-runs two copies of the cell from supply ramps of 100 us and 1 ms, and the
-start time counts from the ramp's 90% point until the cell current stays
-within 5% of its settled value.
+The figures below are schematic, from the run ``signoff run
+signoff/jialna.toml`` of 2026-12-24 on bench/gm_bias.sp at each corner. A is
+the booster's gm times R_L, with R_L read from its DC drop in the same run.
+The supply change is the booster current at 1.98 V less that at 1.62 V, over
+its value at the corner's supply. The kick is 40 fC into ``vbn`` from a 1 V
+step through 40 fF. Start-up runs two copies of the cell from supply ramps
+of 100 us and 1 ms, and the start check compares each copy's current with
+its own settled value.
 
 ==================================  ======  =======  ======  =======  ======  =====
 Figure                              tt      ss_cold  ss_hot  ff_cold  ff_hot  unit
 ==================================  ======  =======  ======  =======  ======  =====
-booster current                     3.02    2.14     2.96    3.00     4.24    mA
-booster gm_B                        28.0    26.4     24.5    32.3     30.2    mS
-R_L                                 88.9    98.6     103.4   74.7     78.2    ohm
-A                                   2.49    2.61     2.53    2.41     2.36
-A against tt                        0       +4.6     +1.7    -3.2     -5.2    %
+booster current                     4.15    2.94     4.07    4.13     5.83    mA
+booster gm_B                        38.6    36.3     33.7    44.4     41.5    mS
+R_L                                 64.7    71.8     75.3    54.3     56.9    ohm
+A                                   2.49    2.61     2.54    2.41     2.36
 booster V_DS                        0.384   0.321    0.426   0.328    0.448   V
 diode V_DS                          0.366   0.312    0.412   0.306    0.413   V
-vdd less CG gate                    0.269   0.211    0.306   0.224    0.332   V
+vdd less CG gate                    0.269   0.211    0.307   0.224    0.332   V
 booster current, 1.62 to 1.98 V     3.2     2.9      3.9     3.2      4.3     %
-cell supply current                 405     285      396     403      565     uA
+icode                               21.0    14.8     20.8    20.8     29.3    uA
+cell supply current                 426     300      416     424      594     uA
 vbn                                 0.786   0.821    0.815   0.756    0.762   V
 vcas                                1.237   1.172    1.318   1.142    1.321   V
-kick on vbn                         18.8    17.1     17.2    20.5     20.6    mV
-recovery to 0.1 mV                  6.1     6.7      7.0     4.9      5.5     ns
 started, both ramps                 1       1        1       1        1
-start time, 100 us ramp             0       5.5      0.8     0        0       us
-start time, 1 ms ramp               0       34.4     10.8    0        0       us
-supply where current settles        1.46    1.55     1.47    1.50     1.55    V
 ==================================  ======  =======  ======  =======  ======  =====
+
+The kick's size and recovery, the start times and the supply where the
+current settles were measured on the 88 um booster of the first sizing,
+with the same cell. The kick on ``vbn`` was 17 to 21 mV, recovery to
+0.1 mV took 4.9 to 7.0 ns, and the start time after the ramp's 90% point
+was at most 5.5 us on the 100 us ramp and 34 us on the 1 ms ramp
+(ss_cold).
 
 The rows gm_bias_start (start_ok at least 1) and boost_factor (A from 2.2 to
 3.0) hold at every corner. The band on A comes from the noise budget of the
@@ -111,34 +117,20 @@ at 1.9 (21% and 46%). The upper bound of 3.0 keeps (1+A)
 within 15% of its typical value, so the CG's gm span that the five-bit code
 must cover stays near R_ref's own (design review, finding R22).
 
-The cell draws 0.41 mA at tt, not the 0.15 mA first allotted. The booster
-needs 3.0 mA for 28 mS at L = 0.15 um, where 2.1 and 2.3 mA give only 23.7
-and 24.9 mS (tt, V_DS = 0.37 V), and the two-finger diode carries an eighth
-of that. The booster therefore runs at 3.0 mA rather than 2.0 to 2.3 mA.
+The cell draws 0.43 mA at tt, not the 0.15 mA first allotted. An 88 um
+booster needs 3.0 mA for 28 mS at L = 0.15 um, where 2.1 and 2.3 mA give
+only 23.7 and 24.9 mS (tt, V_DS = 0.37 V), and the two-finger diode carries
+an eighth of that. The booster was later widened to 121 um at the same
+density for its noise share (doc/notes/input_stage.rst), and runs at
+4.15 mA at tt.
 
 3. Crossings
 ============
 
-The slow and cold crossing at 1.62 V is the ss_cold corner itself, and was
-also run as ``--corner ss_cold --at vdd=1.62`` with the same figures. The fast
-and hot crossing at low supply was run as ``signoff sim signoff/jialna.toml
-gm_bias --corner ff_hot --at vdd=1.62``. Passives against transistors were
-run through a configuration that includes signoff/jialna.toml and adds four
-corners with the resistor and capacitor corner opposite to the transistor
-corner, at 1.62 V. That configuration is not kept. The figures are schematic.
-
-=====================================  ========  =======  =======  =======  =======  =====
-Figure                                 ff_hot    ss_cold  ss_hot   ff_cold  ff_hot   unit
-                                       1.62 V    R low    R low    R high   R high
-=====================================  ========  =======  =======  =======  =======  =====
-booster current                        4.06      3.09     4.17     2.02     2.83     mA
-A                                      2.31      2.30     2.17     2.64     2.63
-A against tt                           -7.2      -7.7     -13.0    +6.1     +5.6     %
-booster current, 1.62 to 1.98 V        4.5       3.7      7.9      3.1      3.4      %
-vdd less CG gate                       0.317     0.230    0.326    0.199    0.293    V
-recovery to 0.1 mV                     5.3       5.3      4.5      6.2      6.6      ns
-started, both ramps                    1         1        1        1        1
-=====================================  ========  =======  =======  =======  =======  =====
+The crossings of the ranges are in doc/notes/crossings.rst, run through
+crossings/crossings.toml. A is 2.31 at ff_hot and 1.62 V, 2.30 and 2.17 at
+ss_cold and ss_hot with low resistors and capacitors, and 2.69 and 2.68 at
+ff_cold and ff_hot with high ones, and the cell starts at every crossing.
 
 A falls to 2.17 with slow transistors, low resistors and 85 C, below the
 2.2 of boost_factor. The booster runs at gm/ID of 7 to 12, where an L =
@@ -147,16 +139,19 @@ slowly than a square law gives. Over that crossing gm_B follows R^-0.44
 rather than 1/R, so A keeps about half of the resistor spread. The kit's own
 corners pair low resistors with fast transistors, whose higher mobility
 lowers the inversion level again, and so hide the effect. A lower diode and
-booster density would bring the cell closer to a true constant gm but belongs
-to the input stage's sizing. This crossing is unmended.
+booster density would bring the cell closer to a true constant gm, at the
+cost of a wider booster on the input node. This crossing is unmended and
+listed in signoff/pending.
 
 4. Mismatch
 ===========
 
-Eight fixed-seed mismatch samples at tt were run through a configuration that
-adds a sampled row on gm_bias.boost_a to signoff/jialna.toml, with
-``--samples 8``. That configuration is not kept, and the figures are
-schematic.
+Eight fixed-seed mismatch samples at tt were run on the 88 um booster of the
+first sizing, through a configuration that adds a sampled row on
+gm_bias.boost_a to signoff/jialna.toml, with ``--samples 8``. That
+configuration is not kept, and the figures are schematic. The booster's
+density is unchanged since, so A's spread carries over, while its current
+now scales by 121/88.
 
 ===================================  ==============  =======  =====
 Figure                               Range           Sigma    unit

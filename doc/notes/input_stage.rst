@@ -143,6 +143,13 @@ at tt of the run above, the trimmed Re(Zin) spreads 50.16 to 51.27 ohm
 49.19 ohm, so the calibration narrows the spread. The transient has no
 device noise, so those runs carry no comparator noise.
 
+Another draw of eight seeds, never used in the design, was run at tt and
+ss_hot (``signoff sim signoff/jialna.toml startup --corner tt,ss_hot --seed
+7``). The trimmed Re(Zin) spreads 50.74 to 52.01 ohm at tt (sigma over mean
+0.85%) and 58.90 to 60.05 ohm at ss_hot (0.76%), against 46.97 to 51.44 and
+52.28 to 56.32 ohm untrimmed. The codes lie at 9 to 15, and the gain is at
+least 22.4 dB.
+
 5. Noise
 ========
 

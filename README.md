@@ -83,7 +83,7 @@ with kT/C, limit a third of an LSB), the input resonance lies at 0.83 to
 signoff/pending. The crossings of the ranges are in
 doc/notes/crossings.rst. The model, the logic's Verilator and reset
 benches, its OpenROAD flow, the layout and the datasheet are not built yet.
-CI took WALLTIME s of wall time on 8 cores for that run.
+CI took 319 s of wall time on 8 cores for that run.
 
 ## 3 Use
 
