@@ -19,7 +19,7 @@ bench_cal := startup
 
 .PHONY: all logic test sim cal iip3 crossings signoff gmid cases layout extract model datasheet clean
 
-all: logic
+all: logic layout
 
 logic:
 	$(MAKE) -C logic
@@ -64,9 +64,22 @@ cases:
 	python3 tests/cases/make_cases.py
 
 # ------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------
+# The GDS stays under build/; the picture is committed for the docs.
+layout:
+	python3 layout/lna_core.py --out build/layout/lna_core.gds --png doc/figures/lna_core_layout.png
+
+# Magic's extraction of the drawn core, then the whole amplifier's
+# sparam and startup benches at tt on it.
+extract: layout logic
+	signoff extract signoff/lna_core.toml lna_core
+	signoff sim $(CONFIG) sparam startup --corner tt --samples 0 --out build/extract
+
+# ------------------------------------------------------------------
 # Parts not built yet
 # ------------------------------------------------------------------
-layout extract model datasheet:
+model datasheet:
 	@echo "make $@: not built yet" >&2
 	@exit 1
 

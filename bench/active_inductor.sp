@@ -2,6 +2,9 @@
 * ------------------------------------------------------------------
 * active_inductor.sp  active inductor against DAC code
 * ------------------------------------------------------------------
+* The inductor is drawn inside lna_core, so this block bench reads its
+* schematic. Its extracted figures are in the inductor's note, section 6.
+.include circuit/active_inductor.spice
 
 * ------------------------------------------------------------------
 * supplies and DAC currents

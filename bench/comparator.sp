@@ -2,6 +2,9 @@ jialna comparator, preamp and StrongARM latch at +/-0.5 LSB
 * ------------------------------------------------------------------
 * comparator.sp  Comparator decisions and noise estimate
 * ------------------------------------------------------------------
+* The input stage is drawn inside lna_core, so this block bench reads
+* its schematic.
+.include circuit/input_stage.spice
 
 * ------------------------------------------------------------------
 * Replica and reference drive

@@ -3,6 +3,9 @@ gain_chain  gain stage and buffer from a 400 ohm source into 50 ohm
 * ------------------------------------------------------------------
 * gain_chain.sp  gain stage and buffer into 50 ohm
 * ------------------------------------------------------------------
+* The gain stage is drawn inside lna_core, so this block bench reads its
+* schematic.
+.include circuit/gain_stage.spice
 
 * supplies and bias
 vdd_gain    vdd_gain  0  {vdd}

@@ -12,10 +12,52 @@ gm_bias  booster bias, supply dependence, vbn kick and start-up
 xrg    vbn      bgate    0    sky130_fd_pr__res_high_po  w=0.35  l=39.5
 * coupling capacitor, 1 pF, to the input node at AC ground
 xcc    bgate    0        sky130_fd_pr__cap_mim_m3_1  w=22  l=22
-* booster, 16 fingers of 5.5 um
-xmb    bdrain   bgate    0        0    sky130_fd_pr__nfet_01v8_lvt  w=121 l=0.15  nf=22  ad=35.09  as=35.09  pd=254.76  ps=254.76
+* booster, 22 fingers of 5.5 um, one line a finger as drawn
+xmb_1  bdrain  bgate  0  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_2  bdrain  bgate  0  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_3  bdrain  bgate  0  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_4  bdrain  bgate  0  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_5  bdrain  bgate  0  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_6  bdrain  bgate  0  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_7  bdrain  bgate  0  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_8  bdrain  bgate  0  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_9  bdrain  bgate  0  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_10 bdrain  bgate  0  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_11 bdrain  bgate  0  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_12 bdrain  bgate  0  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_13 bdrain  bgate  0  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_14 bdrain  bgate  0  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_15 bdrain  bgate  0  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_16 bdrain  bgate  0  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_17 bdrain  bgate  0  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_18 bdrain  bgate  0  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_19 bdrain  bgate  0  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_20 bdrain  bgate  0  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_21 bdrain  bgate  0  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_22 bdrain  bgate  0  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
 * booster cascode, the size that the diode's cascode copies
-xmbc   cg_gate  vcas     bdrain   0    sky130_fd_pr__nfet_01v8_lvt  w=121 l=0.25  nf=22  ad=35.09  as=35.09  pd=254.76  ps=254.76
+xmbc_1  cg_gate  vcas  bdrain  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmbc_2  cg_gate  vcas  bdrain  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmbc_3  cg_gate  vcas  bdrain  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmbc_4  cg_gate  vcas  bdrain  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmbc_5  cg_gate  vcas  bdrain  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmbc_6  cg_gate  vcas  bdrain  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmbc_7  cg_gate  vcas  bdrain  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmbc_8  cg_gate  vcas  bdrain  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmbc_9  cg_gate  vcas  bdrain  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmbc_10 cg_gate  vcas  bdrain  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmbc_11 cg_gate  vcas  bdrain  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmbc_12 cg_gate  vcas  bdrain  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmbc_13 cg_gate  vcas  bdrain  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmbc_14 cg_gate  vcas  bdrain  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmbc_15 cg_gate  vcas  bdrain  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmbc_16 cg_gate  vcas  bdrain  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmbc_17 cg_gate  vcas  bdrain  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmbc_18 cg_gate  vcas  bdrain  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmbc_19 cg_gate  vcas  bdrain  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmbc_20 cg_gate  vcas  bdrain  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmbc_21 cg_gate  vcas  bdrain  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmbc_22 cg_gate  vcas  bdrain  0  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
 * R_L, 89 ohm
 xrl    vdd      cg_gate  0    sky130_fd_pr__res_high_po  w=22  l=3.08
 .ends booster_load
@@ -58,8 +100,8 @@ set noaskquit
 * operating point
 * ------------------------------------------------------------------
 op
-let ib = @m.xload.xmb.msky130_fd_pr__nfet_01v8_lvt[id]
-let gm = @m.xload.xmb.msky130_fd_pr__nfet_01v8_lvt[gm]
+let ib = (@m.xload.xmb_1.msky130_fd_pr__nfet_01v8_lvt[id]*22)
+let gm = (@m.xload.xmb_1.msky130_fd_pr__nfet_01v8_lvt[gm]*22)
 let rl = (v(vdd) - v(xload.cg_gate))/ib
 let ib_booster_ma = ib*1e3
 let icode_ua = @m.xrecv.msky130_fd_pr__nfet_01v8[id]*1e6
@@ -88,10 +130,12 @@ set slow_nominal = $&i(vslow_cell)
 * ------------------------------------------------------------------
 alter vsup dc = 1.62
 op
-set ib_low = $&@m.xload.xmb.msky130_fd_pr__nfet_01v8_lvt[id]
+let ib_low_now = @m.xload.xmb_1.msky130_fd_pr__nfet_01v8_lvt[id]*22
+set ib_low = $&ib_low_now
 alter vsup dc = 1.98
 op
-set ib_high = $&@m.xload.xmb.msky130_fd_pr__nfet_01v8_lvt[id]
+let ib_high_now = @m.xload.xmb_1.msky130_fd_pr__nfet_01v8_lvt[id]*22
+set ib_high = $&ib_high_now
 let ib_1v62_ma = $ib_low*1e3
 let ib_1v98_ma = $ib_high*1e3
 let ib_supply_pct = ($ib_high - $ib_low)/$ib_nominal*100

@@ -2,6 +2,11 @@
 * ------------------------------------------------------------------
 * input_stage.sp  input stage and its replica against code
 * ------------------------------------------------------------------
+* The three blocks are drawn inside lna_core, so this block bench reads
+* their schematics.
+.include circuit/active_inductor.spice
+.include circuit/input_stage.spice
+.include circuit/gain_stage.spice
 
 * ------------------------------------------------------------------
 * supply, DAC currents and booster bias
@@ -43,6 +48,27 @@ xdut   in out bias_cg vbn vcas vdd 0 input_stage
 xgain  out gain_out bias_gain vdd 0 gain_stage
 
 * ------------------------------------------------------------------
+* drawn wiring of the main stage
+* ------------------------------------------------------------------
+* This block bench simulates the schematic, so the wiring of the drawn
+* input stage and of the gain stage's input is added here from Magic's
+* extraction of layout/input_stage.py and layout/gain_stage.py. Only the
+* parts that move Re(Yin) at 1.6 GHz by about 0.05 mS or more are kept,
+* and the Tian copies get the same. Magic's part from in to bgate and
+* from the gain stage's in to its gate is left out, because it counts the
+* metal over each MIM again. The replica is not drawn and gets none.
+* input stage, CG finger strips from in to out
+cwio   in out 4.9f
+* input stage, booster gate track, bars and coupling capacitor edges
+cwbg   xdut.bgate 0 16.2f
+* input stage, out to vss
+cwout  out 0 8.1f
+* gain stage, input plate and the join from the input stage
+cwgin  out 0 9.6f
+* gain stage, gate routes and bias resistor
+cwgg   xgain.gate 0 8.2f
+
+* ------------------------------------------------------------------
 * replica on the main stage's sink diode
 * ------------------------------------------------------------------
 * Phases as in one bit of the search: the trial code settles with track
@@ -68,21 +94,89 @@ irefp  0 vref dc 0 ac 0
 * kept equal to the cell.
 .subckt input_stage_tian in out bias vbn vcas vdd vss gate gcg
 xmd   bias  bias  vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=1    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xms   in    bias  vss   vss  sky130_fd_pr__nfet_01v8     w=20   l=1    nf=20 ad=5.8    as=5.8    pd=51.6   ps=51.6
+xms_1  in  bias  vss  vss  sky130_fd_pr__nfet_01v8 w=1      l=1     nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms_2  in  bias  vss  vss  sky130_fd_pr__nfet_01v8 w=1      l=1     nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms_3  in  bias  vss  vss  sky130_fd_pr__nfet_01v8 w=1      l=1     nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms_4  in  bias  vss  vss  sky130_fd_pr__nfet_01v8 w=1      l=1     nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms_5  in  bias  vss  vss  sky130_fd_pr__nfet_01v8 w=1      l=1     nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms_6  in  bias  vss  vss  sky130_fd_pr__nfet_01v8 w=1      l=1     nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms_7  in  bias  vss  vss  sky130_fd_pr__nfet_01v8 w=1      l=1     nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms_8  in  bias  vss  vss  sky130_fd_pr__nfet_01v8 w=1      l=1     nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms_9  in  bias  vss  vss  sky130_fd_pr__nfet_01v8 w=1      l=1     nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms_10 in  bias  vss  vss  sky130_fd_pr__nfet_01v8 w=1      l=1     nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms_11 in  bias  vss  vss  sky130_fd_pr__nfet_01v8 w=1      l=1     nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms_12 in  bias  vss  vss  sky130_fd_pr__nfet_01v8 w=1      l=1     nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms_13 in  bias  vss  vss  sky130_fd_pr__nfet_01v8 w=1      l=1     nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms_14 in  bias  vss  vss  sky130_fd_pr__nfet_01v8 w=1      l=1     nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms_15 in  bias  vss  vss  sky130_fd_pr__nfet_01v8 w=1      l=1     nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms_16 in  bias  vss  vss  sky130_fd_pr__nfet_01v8 w=1      l=1     nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms_17 in  bias  vss  vss  sky130_fd_pr__nfet_01v8 w=1      l=1     nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms_18 in  bias  vss  vss  sky130_fd_pr__nfet_01v8 w=1      l=1     nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms_19 in  bias  vss  vss  sky130_fd_pr__nfet_01v8 w=1      l=1     nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms_20 in  bias  vss  vss  sky130_fd_pr__nfet_01v8 w=1      l=1     nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcf   bias  vss   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xmcg  out   gcg   in    vss  sky130_fd_pr__nfet_01v8_lvt w=48   l=0.15 nf=8  ad=13.92  as=13.92  pd=100.64 ps=100.64
+xmcg_1  out  gcg  in  vss  sky130_fd_pr__nfet_01v8_lvt w=6      l=0.15  nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmcg_2  out  gcg  in  vss  sky130_fd_pr__nfet_01v8_lvt w=6      l=0.15  nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmcg_3  out  gcg  in  vss  sky130_fd_pr__nfet_01v8_lvt w=6      l=0.15  nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmcg_4  out  gcg  in  vss  sky130_fd_pr__nfet_01v8_lvt w=6      l=0.15  nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmcg_5  out  gcg  in  vss  sky130_fd_pr__nfet_01v8_lvt w=6      l=0.15  nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmcg_6  out  gcg  in  vss  sky130_fd_pr__nfet_01v8_lvt w=6      l=0.15  nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmcg_7  out  gcg  in  vss  sky130_fd_pr__nfet_01v8_lvt w=6      l=0.15  nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmcg_8  out  gcg  in  vss  sky130_fd_pr__nfet_01v8_lvt w=6      l=0.15  nf=1  ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrd   vdd_d out   vss   sky130_fd_pr__res_high_po w=4  l=5.5
 xmhd  vdd_d vss   vdd   vdd  sky130_fd_pr__pfet_01v8     w=80   l=0.15 nf=16 ad=23.2   as=23.2   pd=169.28 ps=169.28
-xcc   in    bgate sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcca  bgate in sky130_fd_pr__cap_mim_m3_1 w=21.93 l=21.93
+xccb  in bgate sky130_fd_pr__cap_mim_m3_2 w=21.93 l=21.93
 xrb   vbn   bgate vss   sky130_fd_pr__res_high_po w=0.35 l=19
-xmb   bdrain bgate vss  vss  sky130_fd_pr__nfet_01v8_lvt w=121  l=0.15 nf=22 ad=35.09  as=35.09  pd=254.76 ps=254.76
-xmc   gate  vcas  bdrain vss sky130_fd_pr__nfet_01v8_lvt w=121  l=0.25 nf=22 ad=35.09  as=35.09  pd=254.76 ps=254.76
-xrl   vdd_l gate  vss   sky130_fd_pr__res_high_po w=22 l=3.08
+xmb_1  bdrain  bgate  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_2  bdrain  bgate  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_3  bdrain  bgate  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_4  bdrain  bgate  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_5  bdrain  bgate  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_6  bdrain  bgate  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_7  bdrain  bgate  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_8  bdrain  bgate  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_9  bdrain  bgate  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_10 bdrain  bgate  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_11 bdrain  bgate  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_12 bdrain  bgate  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_13 bdrain  bgate  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_14 bdrain  bgate  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_15 bdrain  bgate  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_16 bdrain  bgate  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_17 bdrain  bgate  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_18 bdrain  bgate  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_19 bdrain  bgate  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_20 bdrain  bgate  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_21 bdrain  bgate  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmb_22 bdrain  bgate  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmc_1  gate  vcas  bdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmc_2  gate  vcas  bdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmc_3  gate  vcas  bdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmc_4  gate  vcas  bdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmc_5  gate  vcas  bdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmc_6  gate  vcas  bdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmc_7  gate  vcas  bdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmc_8  gate  vcas  bdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmc_9  gate  vcas  bdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmc_10 gate  vcas  bdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmc_11 gate  vcas  bdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmc_12 gate  vcas  bdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmc_13 gate  vcas  bdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmc_14 gate  vcas  bdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmc_15 gate  vcas  bdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmc_16 gate  vcas  bdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmc_17 gate  vcas  bdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmc_18 gate  vcas  bdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmc_19 gate  vcas  bdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmc_20 gate  vcas  bdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmc_21 gate  vcas  bdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmc_22 gate  vcas  bdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xrl1  vdd_l gate  vss   sky130_fd_pr__res_high_po w=5.5 l=3.1
+xrl2  vdd_l gate  vss   sky130_fd_pr__res_high_po w=5.5 l=3.1
+xrl3  vdd_l gate  vss   sky130_fd_pr__res_high_po w=5.5 l=3.1
+xrl4  vdd_l gate  vss   sky130_fd_pr__res_high_po w=5.5 l=3.1
 xmhl  vdd_l vss   vdd   vdd  sky130_fd_pr__pfet_01v8     w=400  l=0.15 nf=80 ad=116    as=116    pd=846.4  ps=846.4
-* wire load estimate
-cwin  in    vss   20f
-* wire load estimate
-cwg   gate  vss   20f
 .ends input_stage_tian
 
 * Two copies at code 16, one with the series voltage injection and one
@@ -94,6 +188,12 @@ cpada  ina 0 300f
 xaia   ina bias_aia vdd 0 active_inductor
 xloopa ina outa bias_cga vbnt vcast vdd 0 greta gfwda input_stage_tian
 xga    outa gouta bias_ga vdd 0 gain_stage
+* drawn wiring, as on the main stage
+cwioa  ina outa 4.9f
+cwbga  xloopa.bgate 0 16.2f
+cwouta outa 0 8.1f
+cwgina outa 0 9.6f
+cwgga  xga.gate 0 8.2f
 vinja  gfwda greta dc 0 ac 1
 
 vsb    srcb 0 dc 0
@@ -103,6 +203,12 @@ cpadb  inb 0 300f
 xaib   inb bias_aib vdd 0 active_inductor
 xloopb inb outb bias_cgb vbnu vcasu vdd 0 gretb gfwdb input_stage_tian
 xgb    outb goutb bias_gb vdd 0 gain_stage
+* drawn wiring, as on the main stage
+cwiob  inb outb 4.9f
+cwbgb  xloopb.bgate 0 16.2f
+cwoutb outb 0 8.1f
+cwginb outb 0 9.6f
+cwggb  xgb.gate 0 8.2f
 vinjb  gfwdb gretb dc 0 ac 0
 iinjb  0 gfwdb dc 0 ac 1
 
@@ -124,9 +230,9 @@ foreach code 0 15 16 17 31
   end
 
   op
-  let vds_cg = v(out) - v(in) - @m.xdut.xmcg.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let vds_cg = v(out) - v(in) - @m.xdut.xmcg_1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let headroom = v(vdd) - v(xdut.gate)
-  let ib = @m.xdut.xmb.msky130_fd_pr__nfet_01v8_lvt[id]*1e3
+  let ib = @m.xdut.xmb_1.msky130_fd_pr__nfet_01v8_lvt[id]*22e3
   let vin_main = v(in)
   set vin_main_s = $&vin_main
   set vds_s = $&vds_cg
@@ -207,11 +313,11 @@ let vdd_nominal = v(vdd)
 set vdd_s = $&vdd_nominal
 alter vsup dc = 1.62
 op
-let ib_low = @m.xdut.xmb.msky130_fd_pr__nfet_01v8_lvt[id]*1e3
+let ib_low = @m.xdut.xmb_1.msky130_fd_pr__nfet_01v8_lvt[id]*22e3
 set ib_low_s = $&ib_low
 alter vsup dc = 1.98
 op
-let ib_high = @m.xdut.xmb.msky130_fd_pr__nfet_01v8_lvt[id]*1e3
+let ib_high = @m.xdut.xmb_1.msky130_fd_pr__nfet_01v8_lvt[id]*22e3
 set ib_high_s = $&ib_high
 alter vsup dc = $vdd_s
 let ib_supply_pct = ($ib_high_s - $ib_low_s)/$ib_mid_s*100

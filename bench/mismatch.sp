@@ -43,8 +43,15 @@ vbd    vbd 0 0.6
 * ------------------------------------------------------------------
 * load resistors and test-current sources
 * ------------------------------------------------------------------
-xrla   rla  0 0 sky130_fd_pr__res_high_po w=22 l=3.08
-xrlb   rlb  0 0 sky130_fd_pr__res_high_po w=22 l=3.08
+* four parallel legs each, as drawn
+xrla1  rla  0 0 sky130_fd_pr__res_high_po w=5.5  l=3.1
+xrla2  rla  0 0 sky130_fd_pr__res_high_po w=5.5  l=3.1
+xrla3  rla  0 0 sky130_fd_pr__res_high_po w=5.5  l=3.1
+xrla4  rla  0 0 sky130_fd_pr__res_high_po w=5.5  l=3.1
+xrlb1  rlb  0 0 sky130_fd_pr__res_high_po w=5.5  l=3.1
+xrlb2  rlb  0 0 sky130_fd_pr__res_high_po w=5.5  l=3.1
+xrlb3  rlb  0 0 sky130_fd_pr__res_high_po w=5.5  l=3.1
+xrlb4  rlb  0 0 sky130_fd_pr__res_high_po w=5.5  l=3.1
 vrla   vrl rla 0
 vrlb   vrl rlb 0
 vrl    vrl 0 0.2

@@ -18,16 +18,23 @@ xmd   bias  bias  vss   vss  sky130_fd_pr__nfet_01v8     w=20    l=1     nf=2  a
 xcfb  bias  vss   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * first Widlar, 16x the diode, 4.1 uA
 xmw1  pw    bias  sw1   vss  sky130_fd_pr__nfet_01v8     w=320   l=1     nf=32 ad=92.8    as=92.8    pd=658.56  ps=658.56
-* 39 kOhm
-xrw1  sw1   vss   vss   sky130_fd_pr__res_high_po w=1 l=120
+* 39 kOhm in six legs
+xrw1a sw1   rw1a  vss   sky130_fd_pr__res_high_po w=1 l=19.01
+xrw1b rw1a  rw1b  vss   sky130_fd_pr__res_high_po w=1 l=19.01
+xrw1c rw1b  rw1c  vss   sky130_fd_pr__res_high_po w=1 l=19.01
+xrw1d rw1c  rw1d  vss   sky130_fd_pr__res_high_po w=1 l=19.01
+xrw1e rw1d  rw1e  vss   sky130_fd_pr__res_high_po w=1 l=19.01
+xrw1f rw1e  vss   vss   sky130_fd_pr__res_high_po w=1 l=19.01
 * PMOS diode of the first stage, long for matching at 4 uA
 xmpw  pw    pw    vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=1     nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
 * pole near 6 MHz
 xcfw  pw    vdd   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * second Widlar, 16x the PMOS diode, 7.1 uA
 xmw2  nm    pw    sw2   vdd  sky130_fd_pr__pfet_01v8     w=32    l=1     nf=8  ad=9.28    as=9.28    pd=68.64   ps=68.64
-* 20 kOhm
-xrw2  vdd   sw2   vdd   sky130_fd_pr__res_high_po w=1 l=60
+* 20 kOhm in three legs
+xrw2a vdd   rw2a  vdd   sky130_fd_pr__res_high_po w=1 l=19.205
+xrw2b rw2a  rw2b  vdd   sky130_fd_pr__res_high_po w=1 l=19.205
+xrw2c rw2b  sw2   vdd   sky130_fd_pr__res_high_po w=1 l=19.205
 
 * ------------------------------------------------------------------
 * bias mirrors
@@ -75,8 +82,11 @@ xrpd  vdd   spd   vdd   sky130_fd_pr__res_high_po w=20 l=15
 * by the level-shift current through rg and bypassed by cg. This lowers
 * the gyrator node by as much and gives its load the headroom it needs
 * at 1.62 V and -40 C.
-* 69 kOhm, and 0.8 pF to carry the signal past it
-xrg   g     x     vss   sky130_fd_pr__res_high_po w=0.35 l=68
+* 69 kOhm in four legs, and 0.8 pF to carry the signal past it
+xrga  g     rga   vss   sky130_fd_pr__res_high_po w=0.35 l=16.26
+xrgb  rga   rgb   vss   sky130_fd_pr__res_high_po w=0.35 l=16.26
+xrgc  rgb   rgc   vss   sky130_fd_pr__res_high_po w=0.35 l=16.26
+xrgd  rgc   x     vss   sky130_fd_pr__res_high_po w=0.35 l=16.26
 xcg   g     x     sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * transconductor, 7.5 mS at 0.79 mA, narrow because its gate is most of the port capacitance
 xm1   d     g     vss   vss  sky130_fd_pr__nfet_01v8_lvt w=24    l=0.15  nf=6  ad=6.96    as=6.96    pd=51.48   ps=51.48
@@ -89,26 +99,31 @@ xr2   s     x     vss   sky130_fd_pr__res_high_po w=1 l=3.2
 
 * Phase lead at the gyrator node. The pole at d lags gm1 and gives the
 * port a negative conductance near 2 GHz, most at the slow corners. A
-* gate-oxide capacitor in series with 2.7 kOhm of poly adds a zero that
+* gate-oxide capacitor in series with 3.9 kOhm of poly adds a zero that
 * cancels it, and the zero moves down with the resistor corner as the
-* pole does with the bias current.
-xrz   y     z     vss   sky130_fd_pr__res_high_po w=1 l=7
-* 17 fF of gate oxide, which does not follow the MIM corner
-xmcz  vss   z     vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=1     nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
+* pole does with the bias current. Both are sized for the drawn cell,
+* whose strips and wiring put about 40 fF on d.
+xrz   y     z     vss   sky130_fd_pr__res_high_po w=1 l=11
+* 20 fF of gate oxide, which does not follow the MIM corner
+xmcz  vss   z     vss   vss  sky130_fd_pr__nfet_01v8     w=2.3   l=1     nf=1  ad=0.667   as=0.667   pd=5.18    ps=5.18
 
-* coupling capacitor, 11 pF, keeps DC off the port. It is large because
-* its reactance in series with the inductance sets the noise current at
-* 0.8 GHz.
-xcc   port  x     sky130_fd_pr__cap_mim_m3_1 w=75 l=75
-
-* ------------------------------------------------------------------
-* wire loads
-* ------------------------------------------------------------------
-* wire load estimate
-cwx   x     vss   5f
-* wire load estimate
-cwy   y     vss   5f
-* wire load estimate
-cwd   d     vss   5f
+* coupling capacitor, 3.7 pF, keeps DC off the port. Its plates' wiring
+* capacitance adds to the input and lowers the input resonance and the
+* noise figure at 2.4 GHz, while its reactance in series with the
+* inductance sets the noise current at 0.8 GHz; 3.7 pF balances the two
+* on the extracted core. Two MIMs are stacked, six units each, with x on
+* the shared metal4 plate, so that x carries no bottom plate.
+xcca1 x     port  sky130_fd_pr__cap_mim_m3_1 w=12.43 l=12.43
+xcca2 x     port  sky130_fd_pr__cap_mim_m3_1 w=12.43 l=12.43
+xcca3 x     port  sky130_fd_pr__cap_mim_m3_1 w=12.43 l=12.43
+xcca4 x     port  sky130_fd_pr__cap_mim_m3_1 w=12.43 l=12.43
+xcca5 x     port  sky130_fd_pr__cap_mim_m3_1 w=12.43 l=12.43
+xcca6 x     port  sky130_fd_pr__cap_mim_m3_1 w=12.43 l=12.43
+xccb1 port  x     sky130_fd_pr__cap_mim_m3_2 w=12.43 l=12.43
+xccb2 port  x     sky130_fd_pr__cap_mim_m3_2 w=12.43 l=12.43
+xccb3 port  x     sky130_fd_pr__cap_mim_m3_2 w=12.43 l=12.43
+xccb4 port  x     sky130_fd_pr__cap_mim_m3_2 w=12.43 l=12.43
+xccb5 port  x     sky130_fd_pr__cap_mim_m3_2 w=12.43 l=12.43
+xccb6 port  x     sky130_fd_pr__cap_mim_m3_2 w=12.43 l=12.43
 
 .ends active_inductor

@@ -19,8 +19,10 @@ xm_diode   dbias  dbias vss    vss  sky130_fd_pr__nfet_01v8     w=4.2   l=0.18  
 xr_bias    dbias  gate  vss         sky130_fd_pr__res_high_po   w=0.35  l=20
 
 * input coupling
-* 1 pF in series with about 60 fF of gate costs 0.5 dB
-xc_in      in     gate              sky130_fd_pr__cap_mim_m3_1  w=22    l=22
+* 1 pF in series with about 60 fF of gate costs 0.5 dB; two MIMs stacked
+* with the gate on the shared met4 plate, so the gate sees no bottom plate
+xc_in1     gate   in                sky130_fd_pr__cap_mim_m3_1  w=15.56 l=15.56
+xc_in2     in     gate              sky130_fd_pr__cap_mim_m3_2  w=15.56 l=15.56
 
 * amplifier
 * ten copies of the diode finger, 2 mA
@@ -34,10 +36,5 @@ xr_load1   vdd    out   vss         sky130_fd_pr__res_high_po   w=2     l=5.4
 xr_load2   vdd    out   vss         sky130_fd_pr__res_high_po   w=2     l=5.4
 xr_load3   vdd    out   vss         sky130_fd_pr__res_high_po   w=2     l=5.4
 xr_load4   vdd    out   vss         sky130_fd_pr__res_high_po   w=2     l=5.4
-
-* wire load estimate
-c_in_wire   in   vss  20f
-* wire load estimate
-c_out_wire  out  vss  20f
 
 .ends gain_stage

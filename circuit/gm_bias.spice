@@ -3,15 +3,22 @@
 * ------------------------------------------------------------------
 .subckt gm_bias vbn vcas icode vdd vss
 
+* The devices that the replica and the booster bias copy are written one
+* line a finger, as drawn. The kit scales a device's corner shift of the
+* threshold by the instance's width, so one multi-finger line would take
+* a wide device's corner and part from the extracted core's fingers.
+
 * ------------------------------------------------------------------
 * booster diode and its cascode
 * ------------------------------------------------------------------
 * Two booster fingers, not one. The kit's corner shift of V_T grows as
 * the total width falls, so a single finger drifts twice as far from the
 * booster over the corners, and it matches worse.
-xmd    ndrain   vbn      vss      vss  sky130_fd_pr__nfet_01v8_lvt  w=11    l=0.15  nf=2    ad=3.19    as=3.19    pd=23.16   ps=23.16
+xmd_1  ndrain  vbn  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmd_2  ndrain  vbn  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
 * booster cascode density, L=0.25 for low DIBL
-xmdc   vbn      vcas     ndrain   vss  sky130_fd_pr__nfet_01v8_lvt  w=11    l=0.25  nf=2    ad=3.19    as=3.19    pd=23.16   ps=23.16
+xmdc_1  vbn  vcas  ndrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmdc_2  vbn  vcas  ndrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.25  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
 
 * vcas 0.45 V above vbn, so the diode sits near 0.37 V of V_DS at tt
 xrca   vbn      ctap     vss  sky130_fd_pr__res_high_po  w=1     l=0.4
@@ -21,7 +28,22 @@ xrcb   ctap     vcas     vss  sky130_fd_pr__res_high_po  w=1     l=1
 * degenerated side
 * ------------------------------------------------------------------
 * 16 booster fingers at 1/96 of the diode density
-xmr    rdrain   rgate    rsource  vss  sky130_fd_pr__nfet_01v8_lvt  w=88    l=0.15  nf=16   ad=25.52   as=25.52   pd=185.28  ps=185.28
+xmr_1  rdrain  rgate  rsource  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmr_2  rdrain  rgate  rsource  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmr_3  rdrain  rgate  rsource  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmr_4  rdrain  rgate  rsource  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmr_5  rdrain  rgate  rsource  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmr_6  rdrain  rgate  rsource  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmr_7  rdrain  rgate  rsource  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmr_8  rdrain  rgate  rsource  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmr_9  rdrain  rgate  rsource  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmr_10 rdrain  rgate  rsource  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmr_11 rdrain  rgate  rsource  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmr_12 rdrain  rgate  rsource  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmr_13 rdrain  rgate  rsource  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmr_14 rdrain  rgate  rsource  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmr_15 rdrain  rgate  rsource  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
+xmr_16 rdrain  rgate  rsource  vss  sky130_fd_pr__nfet_01v8_lvt w=5.5    l=0.15  nf=1  ad=1.595 as=1.595 pd=11.58 ps=11.58
 
 * A 50 ns filter keeps a kick on vbn out of the mirror loop, whose slow
 * pole would otherwise hold vbn off by more than 0.1 mV for 20 ns.
@@ -29,7 +51,14 @@ xrf    vbn      rgate    vss  sky130_fd_pr__res_high_po  w=0.35  l=49.5
 xcf    rgate    vss  sky130_fd_pr__cap_mim_m3_1  w=22  l=22
 
 * cascode from the tap keeps the supply off the short device
-xmrc   pgate    ctap     rdrain   vss  sky130_fd_pr__nfet_01v8_lvt  w=40    l=0.5   nf=8    ad=11.6    as=11.6    pd=84.64   ps=84.64
+xmrc_1  pgate  ctap  rdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5      l=0.5   nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmrc_2  pgate  ctap  rdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5      l=0.5   nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmrc_3  pgate  ctap  rdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5      l=0.5   nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmrc_4  pgate  ctap  rdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5      l=0.5   nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmrc_5  pgate  ctap  rdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5      l=0.5   nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmrc_6  pgate  ctap  rdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5      l=0.5   nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmrc_7  pgate  ctap  rdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5      l=0.5   nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmrc_8  pgate  ctap  rdrain  vss  sky130_fd_pr__nfet_01v8_lvt w=5      l=0.5   nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * R, six segments of R_L's length so that both have one head share
 xr1    rsource  r12      vss  sky130_fd_pr__res_high_po  w=1.18  l=3.08

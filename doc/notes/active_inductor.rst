@@ -9,7 +9,7 @@ The active inductor is a gyrator-C to ground. A common-source
 transconductor (xm1, 24 um, nfet_01v8_lvt) drives the gyrator node y through
 a cascode (xm3), and a source follower (xm2) returns y to the cell's inner
 node x through a 1.4 kOhm degeneration resistor (xr2). x reaches the
-amplifier's input through an 11 pF MIM capacitor. With g_m1 the
+amplifier's input through 3.7 pF of stacked MIM capacitors. With g_m1 the
 transconductance of xm1 and g_m2 that of the degenerated follower, the cell
 is an inductance of C_y/(g_m1·g_m2) in parallel with a loss of about g_m2.
 C_y is the capacitance of node y. Most of it is the drain of the load
@@ -21,7 +21,7 @@ The feed has a 0.26 kOhm source resistor, which halves its noise current
 that node d has at every corner. The feed's short devices keep the
 capacitance at d low, but the pole that d forms with the cascode's gm still
 lags g_m1 and gives the port a negative conductance near 2 GHz at the slow
-corners. A 17 fF gate-oxide capacitor in series with 2.7 kOhm of poly (xmcz,
+corners. A 20 fF gate-oxide capacitor in series with 3.9 kOhm of poly (xmcz,
 xrz) at y adds a zero that cancels that lag. The zero moves down with the
 resistor corner as the pole does with the bias current, so the loss stays
 positive at ss_hot without adding much at the fast corners.
@@ -62,8 +62,8 @@ xm2 follower, lvt                  12/0.15          33 uA        0.70 mS
 xmpl gyrator node load             98/0.7           385 uA       2.62 mS
 xmpd feed at the cascode source    182/0.5          410 uA       4.17 mS
 xrpd feed source resistor          20/15            410 uA       0.26 kOhm
-xmcz phase-lead capacitor          2/1, with 2.7k
-xcc coupling capacitor             75/75 MIM                     11 pF
+xmcz phase-lead capacitor          2.3/1, with 3.9k
+xcc coupling capacitor             6 x 12.43/12.43, stacked      3.7 pF
 xmw1, xmw2 Widlar outputs          320/1, 32/1      4.1, 7.1 uA
 =================================  ===============  ===========  ==========
 
@@ -72,7 +72,10 @@ xmw1, xmw2 Widlar outputs          320/1, 32/1      4.1, 7.1 uA
 
 The figures below are schematic, from
 ``signoff sim signoff/jialna.toml active_inductor --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot`` on bench/active_inductor.sp. The bench
+tt,ss_cold,ss_hot,ff_cold,ff_hot`` on bench/active_inductor.sp, run before
+the cell was drawn (with 5 fF wire-load estimates on x, y and d and the
+former phase lead of 17 fF and 2.7 kOhm). Section 6 gives the schematic and
+extracted figures of the drawn cell. The bench
 feeds each copy of the cell from its own gm_bias and bias_dac, with iref at
 20 uA and the code on voltage sources, so the DAC current follows the corner
 as it does in the amplifier. It drives the port with a current into a
@@ -361,3 +364,266 @@ The cell draws 0.87 mA at tt and 1.22 mA at ff_hot, against 0.57 and
 The port capacitance is read at 6.3 GHz, where the gyrator still gives
 1/(ωL). The measure therefore reads a few percent above the inductance of a
 model with fixed L and C.
+
+6. Layout
+=========
+
+6.1 Floorplan
+-------------
+
+The cell is drawn by layout/active_inductor.py with the devices of
+layout/devices.py. It is 152.77 um wide and 84.0 um high (12,833 um²). A
+substrate tap ring runs inside the edge, the vss rail (metal3, 2 um) along
+the bottom edge and the vdd rail along the top. From left to right the cell
+holds the DAC diode and the first Widlar stage between their filter
+capacitors, the second Widlar stage with its resistor in the n-well, the
+PMOS mirror and the feed with its source resistor above the NMOS mirrors
+and the gyrator core, the gyrator resistors and the phase lead with cg
+below them, and the coupling capacitor against the right edge. The bottom
+plates of the filter capacitors are part of the rails. No device or wire
+lies under a capacitor. The mirror diodes sit beside their copies with the
+same orientation and finger width.
+
+The pins are listed below, in the cell's coordinates (um). The port pin is
+on metal3, the coupling capacitor's outer plate, because metal4 there
+carries x.
+
+=====  ======  ================================
+Pin    Layer   Box (x0, y0, x1, y1)
+=====  ======  ================================
+port   metal3  149.77, 37.0, 152.77, 47.0
+bias   metal2  1.2, 0, 1.7, 0.5 (stub from y 0)
+vdd    metal3  0, 82.0, 152.77, 84.0
+vss    metal3  0, 0, 152.77, 2.0
+=====  ======  ================================
+
+6.2 Coupling capacitor
+----------------------
+
+The coupling capacitor is two MIMs stacked over the same six units of
+12.43 um a side, in two columns and three rows: cap_mim_m3_1 between
+metal3 and metal4, and cap_mim_m3_2 between metal4 and metal5 above it.
+Node x is the shared metal4 plate, and port is both metal3 and metal5,
+joined beside the stack by via3 and via4 on a metal4 island 1.4 um from
+cap2m. The metal3 plate is the only plate that faces the substrate, so x
+carries no bottom plate, and the stack takes half the area of one MIM.
+
+In every unit the via4 cuts (0.8 um) sit on a 1.6 um grid and the via3
+cuts of the lower MIM in the gaps between them, so that the two MIM
+contacts never overlap. x reaches the bottom plate of cg (also x) through
+a via3 on a 0.8 um metal3 ledge of that plate, 1.4 um from the stack's
+capm, and a metal4 strap 0.4 um from cg's top plate (g).
+
+The capacitor was first drawn at 11 pF (units of 21.535 um). On the
+extracted core its metal3 plate put 55 fF on the amplifier's input, and
+the noise figure at ss_hot and 2.4 GHz came to 6.54 dB against the 6.5 dB
+limit (`signoff sim signoff/jialna.toml sparam --corner ss_hot`, extracted).
+Halving it to 5.6 pF halved the plate and raised the input resonance at
+ss_hot from 0.781 to 0.809 GHz, at a cost of 0.03 dB of noise figure at
+0.8 GHz, where the noise figure has room. After the later changes of the
+input stage and the replica (the note on the drawn core, section 5) the
+resonance at ss_hot was 0.790 GHz, and 3.7 pF (units of 12.43 um) brings
+it to 0.809 GHz with the noise figure at ss_hot at 6.46 dB (`signoff sim
+signoff/jialna.toml sparam --corner ss_hot,ff_cold`, extracted core). The
+noise figure at ff_cold rises from 4.75 to 5.06 dB, at 0.8 GHz.
+
+cg stays one MIM with x on its bottom plate. Stacked in the same way, it
+put 18.0 fF from x to vss against 17.0 fF, because the metal5 plate and its
+connection outweigh the smaller metal3 plate, and the resonance at ss_hot
+and code 3 fell from 0.803 to 0.802 GHz.
+
+6.3 Schematic changes
+---------------------
+
+The schematic describes what is drawn. The three long resistors are
+straight legs in series, each its own device, and each leg length gives the
+total of the single resistor at tt within 0.02% on the kit's model. The
+coupling capacitor is twelve units of 12.43 um, 3.7 pF in all (both MIM
+models have the same area and perimeter terms). The wire-load estimates at x, y and d are removed, since
+the extraction gives the wiring. The phase lead is sized for the drawn
+cell, as in section 6.4. The changes are listed below.
+
+======  =====================  =========================================
+Device  Before (w/l, um)       Drawn (w/l, um)
+======  =====================  =========================================
+xrw1    1/120                  6 legs of 1/19.01
+xrw2    1/60                   3 legs of 1/19.205
+xrg     0.35/68                4 legs of 0.35/16.26
+xcc     75/75 MIM              6 units of 12.43/12.43 cap_mim_m3_1
+                               (x, port) under 6 of cap_mim_m3_2
+                               (port, x)
+xrz     1/7                    1/11 (3.9 kOhm)
+xmcz    2/1 (17 fF)            2.3/1 (20 fF)
+cwx     5 fF                   removed
+cwy     5 fF                   removed
+cwd     5 fF                   removed
+======  =====================  =========================================
+
+6.4 Phase lead on the extracted cell
+------------------------------------
+
+The extraction puts about 40 fF on node d, against the junctions alone in
+the schematic. Most of it lies inside the devices: 17 fF from the drain to
+the source strips of xmpd, 9 fF to its gates (pm) and 5 fF to y through
+xm3. The routing of d (a metal2 track across xmpd and one metal3 column)
+adds about 7 fF and was already short. The larger capacitance lowers the
+pole at d, and with the former phase lead the least Re(Z) at ss_hot was
+-34 ohm on the extracted cell.
+
+The lead was swept on the extracted netlist at ss_hot. A larger gate
+capacitor cancels the lag but adds to C_y and lowers the resonance with
+410 fF, and a longer resistor beyond about 12 um brings the negative
+conductance back. The figures at ss_hot are listed below.
+
+================  ===========  ==========================
+xrz l / xmcz w    Least Re(Z)  Resonance, code 3
+================  ===========  ==========================
+7 / 2 (former)    -34.5 ohm    0.808 GHz
+10 / 2            1.4 ohm      0.809 GHz
+12 / 2.2          6.5 ohm      0.807 GHz
+11 / 2.3          13.6 ohm     0.804 GHz
+12 / 2.5          13.6 ohm     0.801 GHz
+7 / 3             13.6 ohm     0.784 GHz
+================  ===========  ==========================
+
+11 um and 2.3 um hold the real part at every corner with the resonance
+above 0.8 GHz (0.803 GHz on the drawn cell). At 13.6 ohm the least Re(Z) is no longer set near the
+self-resonance.
+
+6.5 Extracted cell
+------------------
+
+The figures of this section and of section 6.6 were made with the 11 pF
+stack, before the capacitor was cut (section 6.2). With the final 3.7 pF
+stack the same bench on the extracted cell (``signoff sim`` on that
+configuration, ``--corner tt,ss_hot,ff_cold``) gives an inductive band at
+code 0 up to 2.18 GHz at tt, 1.83 GHz at ss_hot and 2.61 GHz at ff_cold, a
+self-resonance of 1.89 to 2.73 GHz, 36.6 nH at ff_cold, a loss of at most
+0.41 mS and a least Re(Z) of 13.9 ohm. The whole amplifier's figures on
+the final extracted core are in the note on the drawn core.
+
+Magic's extraction (``signoff extract``) gives the capacitances below on
+the gyrator nodes. The inner coupling of the multi-finger devices is
+counted, so most of the figure at y and d is the strip-to-strip
+capacitance of xmpl and xmpd, not routing.
+
+=====  ========  ==================================================
+Net    Total     Largest parts
+=====  ========  ==================================================
+x      514 fF    460 fF to port, 36 fF to g, 17 fF to vss
+port   516 fF    460 fF to x, 55.5 fF to vss
+g      46 fF     36 fF to x, 6 fF to vss
+d      40 fF     17.5 fF to spd, 9 fF to pm, 5 fF to y, 5 fF to vss
+y      25 fF     10 fF to vdd, 5 fF to pm, 5 fF to d
+s      8 fF      4 fF to vss, 2 fF to vdd
+=====  ========  ==================================================
+
+The 460 fF from port to x and the 36 fF from g to x are plate overlaps
+inside the capacitors, which Magic counts beside the MIM devices. They add
+4% to both capacitors. The 55.5 fF from port to vss is the stack's metal3
+plate (about 18 aF/um², fringe included). Before the stack, x carried
+99 fF to vss.
+
+The bench was run on the extracted cell by signoff at the five corners,
+with bias_dac and gm_bias as schematics, from a configuration of kind
+analog that lists the cell's layout, the five corners and the block's
+rows. The command was
+``signoff sim ai_ext.toml active_inductor --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``.
+The figures are listed below, at mid code where no code is named, before
+(the single MIM and the former phase lead) and after.
+
+=============================  =======  =======  =======  =======  =======  ====
+Figure                         tt       ss_cold  ss_hot   ff_cold  ff_hot   unit
+=============================  =======  =======  =======  =======  =======  ====
+inductance at 1.6 GHz, before  55.4     71.8     81.7     38.6     50.0     nH
+inductance at 1.6 GHz, after   53.5     68.9     78.2     37.7     49.0     nH
+port capacitance, before       153.9    155.5    155.5    149.6    152.0    fF
+port capacitance, after        115.4    116.9    116.9    111.0    113.6    fF
+self-resonance, before         1.71     1.52     1.44     2.04     1.80     GHz
+self-resonance, after          1.97     1.75     1.65     2.36     2.08     GHz
+resonance, code 3, before      0.917    0.816    0.776    1.081    0.973    GHz
+resonance, code 3, after       0.949    0.844    0.803    1.119    1.006    GHz
+least Re(Z), before            7.6      7.5      -4.1     7.3      8.1      ohm
+least Re(Z), after             13.6     13.7     13.6     13.0     14.3     ohm
+least Im(Z), code 0, before    -9702    -15399   -27938   -3535    -2722    ohm
+least Im(Z), code 0, after     -7521    -10714   -14739   -3251    -2620    ohm
+least Im(Z), code 16, before   -9754    -14341   -26903   -3437    -2162    ohm
+least Im(Z), code 16, after    -7823    -11508   -15790   -1888    -2166    ohm
+least Im(Z), code 31, before   -9264    -13704   -25050   -3354    -1767    ohm
+least Im(Z), code 31, after    -7836    -11549   -15267   175      -1813    ohm
+inductive to, code 0, before   1.65     1.60     1.60     1.96     1.78     GHz
+inductive to, code 0, after    1.90     1.68     1.60     2.27     2.05     GHz
+loss at 1.6 GHz, before        0.069    0.026    0.005    0.267    0.319    mS
+loss at 1.6 GHz, after         0.135    0.067    0.039    0.378    0.395    mS
+noise factor, before           0.365    0.240    0.228    0.597    0.410
+noise factor, after            0.361    0.238    0.227    0.584    0.403
+=============================  =======  =======  =======  =======  =======  ====
+
+An inductive edge of 1.60 GHz means that Im(Z) is not positive at 1.6 GHz.
+Every row but the inductive range, ai_inductance and ai_self_resonance
+(the last two missed on the schematic too) now holds on the extracted cell.
+The least Re(Z) is 13.0 ohm or more, the loss is 0.395 mS at most, and the
+resonance with 410 fF at code 3 is 0.803 GHz at ss_hot, above the 0.8 GHz
+row with little margin.
+
+The same command with ``--schematic`` gives the schematic figures below,
+before and after the changes of section 6.3. The bench run from the
+project's configuration (``signoff sim signoff/jialna.toml active_inductor``)
+gives the same figures.
+
+=============================  =======  =======  =======  =======  =======  ====
+Figure                         tt       ss_cold  ss_hot   ff_cold  ff_hot   unit
+=============================  =======  =======  =======  =======  =======  ====
+inductance at 1.6 GHz, before  52.7     68.9     78.4     35.9     46.0     nH
+inductance at 1.6 GHz, after   52.0     67.5     76.7     35.9     46.2     nH
+port capacitance, before       30.4     32.8     33.3     24.2     28.0     fF
+port capacitance, after        30.3     32.8     33.3     23.8     27.7     fF
+self-resonance, before         3.33     2.89     2.72     4.12     3.63     GHz
+self-resonance, after          3.39     2.94     2.76     4.20     3.69     GHz
+resonance, code 3, before      1.051    0.926    0.878    1.260    1.138    GHz
+resonance, code 3, after       1.046    0.922    0.874    1.253    1.129    GHz
+least Re(Z), before            18.2     26.3     29.4     13.3     27.2     ohm
+least Re(Z), after             18.2     26.3     29.4     13.3     27.2     ohm
+least Im(Z), code 0, before    264      353      398      173      212      ohm
+least Im(Z), code 0, after     267      355      401      176      215      ohm
+least Im(Z), code 16, before   244      324      369      158      204      ohm
+least Im(Z), code 16, after    247      326      371      161      207      ohm
+least Im(Z), code 31, before   233      309      353      151      204      ohm
+least Im(Z), code 31, after    236      311      356      153      207      ohm
+inductive to, code 0, before   3.20     2.77     2.62     3.95     3.57     GHz
+inductive to, code 0, after    3.26     2.81     2.66     4.03     3.63     GHz
+loss at 1.6 GHz, before        0.112    0.066    0.037    0.331    0.366    mS
+loss at 1.6 GHz, after         0.180    0.109    0.074    0.442    0.438    mS
+noise factor, before           0.385    0.243    0.228    0.681    0.465
+noise factor, after            0.373    0.237    0.223    0.650    0.447
+=============================  =======  =======  =======  =======  =======  ====
+
+On the schematic the new lead raises the loss by 0.04 to 0.11 mS (0.442 mS
+at ff_cold against the 0.5 mS row), lowers the inductance by up to 2.2% and
+the noise factor by up to 4.6%, and moves the resonance by less than 1%.
+
+6.6 Inductive range after extraction
+------------------------------------
+
+The extracted cell is not inductive up to 2.4 GHz at any corner except
+ff_cold at code 31, so the three inductive-range rows are missed. On the
+schematic, code 0 at ss_hot stays inductive to 2.66 GHz with 33 fF at the
+port, which leaves about 7 fF for the layout. The coupling capacitor's
+outer plate alone carries 55.5 fF. Removed from the extracted netlist, the
+capacitances at ss_hot give the figures below.
+
+=====================================  ================  ===============
+Removed                                Port capacitance  Inductive to,
+                                                         code 0
+=====================================  ================  ===============
+nothing                                116.9 fF          below 1.6 GHz
+port and x to vss                      44.5 fF           2.32 GHz
+port and x to vss, every part at d     43.3 fF           2.45 GHz
+=====================================  ================  ===============
+
+An 11 pF MIM capacitor therefore cannot meet the range at the slow corners,
+whichever of its nodes faces the substrate, because x and port are one node
+at these frequencies. At tt the range holds to 2.79 GHz once the plate
+capacitance is removed. Meeting it needs a lower L·C at the slow corners
+(a smaller coupling capacitor or a lower inductance), which is a change of
+the design, not of the layout.

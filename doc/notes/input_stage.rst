@@ -32,13 +32,16 @@ powered only while ``en`` is high. Its sink is switched onto the main
 stage's own diode, its booster's gate is tied to the shared ``vbn`` by a
 transmission gate while ``track`` is high, and its cascode shares ``vcas``.
 With ``track`` low the booster's gate holds its bias on the coupling
-capacitor, so the test step sees the full boost. Two equal PMOS sources,
+capacitor, so the test step sees the full boost. Two PMOS sources,
 copied from the DAC's ``i_rep`` at 0.2 of the sink current, are steered
 into the replica node and into R_ref (four 206 ohm res_high_po units in
 parallel, 51.5 ohm at tt). A sink of half the test current raises the
 replica's idle current, so the step swings the CG current symmetrically
-about its bias. The replica's drain resistor is about 440 ohm, the real
-part of the main drain load at 1.6 GHz, which a DC test cannot see.
+about its bias. The replica's drain resistor (about 405 ohm) stands in for
+the main drain load at 1.6 GHz, whose capacitance a DC test cannot see.
+The source into the replica node is 1.5% wider than the one into R_ref and
+stands in for the loss through the drawn stage's capacitance from in to
+out (section 7.6).
 
 The calibration keeps a bit while the replica's step is larger than the
 reference's, so the search ends with the replica's conductance at
@@ -229,10 +232,153 @@ lower than R_D because of the gain stage's input capacitance, and the
 replica's resistor was set to about 440 ohm, where the error is centred
 over code and corner.
 
-7. Open points
+7. Layout
+=========
+
+7.1 Floorplan
+-------------
+
+The stage is drawn by layout/input_stage.py as a cell of 106.6 by 42.0 um.
+From left to right it holds the coupling capacitor, the gate feed resistor,
+a column of devices and the filter capacitor. The column holds, from the
+bottom up, the sink row, the row of CG and booster islands, the cascode,
+R_L and two rows of headers in one n-well. A p-tap ring surrounds the cell,
+and tap strips run beside the sink row and R_L. The coupling capacitor is
+two MIMs stacked with bgate on the shared m4 plate. The input node is its
+m3 and m5 plates; it enters on m3 at the left edge and runs on m5 to the
+left end of the column, where it drops to the sink and CG source tracks.
+The CG's drain strips are m1 only where they meet the out track, and the
+booster drain's track lies between the in and out tracks.
+
+The ports are placed as below, in um from the cell's lower-left corner.
+
+=====  =====  ==============================  ============================
+Port   Layer  Box (x0, y0, x1, y1)            Edge
+=====  =====  ==============================  ============================
+in     m3     0, 3.2, 2.0, 7.2                left
+out    m3     104.6, 5.2, 106.6, 7.2          right
+bias   m2     72.45, 0, 72.95, 4.0            bottom, under the vss rail
+vbn    m2     34.925, 0, 35.425, 3.745        bottom, under the vss rail
+vcas   m2     75.95, 0, 76.45, 18.465         bottom, under the vss rail
+vdd    m3     0, 40.0, 106.6, 42.0            top rail
+vss    m3     0, 0, 106.6, 2.0                bottom rail
+=====  =====  ==============================  ============================
+
+7.2 Matching
+------------
+
+The CG and booster need separate diffusions, so they are drawn as islands
+along one row in the symmetric order D B4 C2 B4 C2 B6 C2 B4 C2 B4 D, where
+B and C are booster and CG fingers and D is a two-finger dummy with every
+terminal on vss. Each CG island has its drain on the single inner strip,
+which keeps the junction on ``out`` small. The 20 sink fingers and the bias
+diode share one diffusion, with the diode at the right end, and a dummy
+finger on vss closes each end of that row. R_L has four legs between two
+1 um dummy legs whose heads are tied to the substrate taps beside them.
+
+7.3 Schematic changes
+---------------------
+
+The schematic describes the drawn devices, with the values kept. The
+replica's coupling capacitor and R_L, the Tian copy in bench/input_stage.sp
+and the R_L pair in bench/mismatch.sp follow the same split.
+
+======  ============================  ==================================  ==============================
+Device  Before                        Drawn                               Value at tt, high, low corner
+======  ============================  ==================================  ==============================
+xcc     one MIM, 31 x 31 um           cap_mim_m3_1 under cap_mim_m3_2,    +0.04% at tt
+                                      21.93 x 21.93 um, bgate between
+xrl     w = 22 um, l = 3.08 um        four legs, w = 5.5 um, l = 3.1 um   -0.05%
+cwin    20 fF on the input node       removed                             extraction gives the wiring
+cwg     20 fF on the CG gate          removed                             extraction gives the wiring
+======  ============================  ==================================  ==============================
+
+7.4 Extracted wiring
+--------------------
+
+The extracted netlist (``signoff extract``) of the first drawing, with
+one MIM under bgate and full-length drain strips, gave the wiring
+capacitance below on the RF nets, in fF. The final drawing has 4.9 fF
+from in to out and 16.2 fF from bgate to vss.
+
+=======  =====  =========================================
+Net      Total  Largest parts
+=======  =====  =========================================
+in       125.1  bgate 89.8, vss 19.9, out 9.2, bias 3.5
+gate     35.9   bdrain 20.8, vss 6.3, vcas 5.8
+bgate    124.4  in 89.8, vss 30.4, bdrain 2.2, bias 1.1
+out      21.9   in 9.2, vss 8.1, bdrain 2.2, bias 1.1
+bdrain   53.0   vss 22.7, gate 20.8, vcas 3.4, bgate 2.2
+=======  =====  =========================================
+
+Magic counts the m4 to m3 overlap inside the capm area as wiring, so about
+80 fF of the in to bgate part repeats the capacitor's own value and lies in
+parallel with it. The same overlap puts 76 fF from bias to vss on the filter
+capacitor. The 30 fF from bgate to vss is the bottom plate over the
+substrate, and it lowers the coupling ratio by about 1.5%. Most of the in
+to out and bdrain to gate parts are the m1 strips of the CG and cascode
+fingers.
+
+7.5 Wiring on the block bench
+-----------------------------
+
+The input_stage testbench simulates the schematic, so the parts of the
+extracted wiring that move Re(Yin) at 1.6 GHz by about 0.05 mS or more
+are added there as capacitors, on the main stage and on both Tian copies,
+from Magic's extraction of the drawn core. The replica is not drawn and
+gets none.
+
+======  ==============================================  =====
+Name    Nodes                                           fF
+======  ==============================================  =====
+cwio    in to out, CG finger strips                     4.9
+cwbg    bgate to vss, booster gate track and bars       16.2
+cwout   out to vss                                      8.1
+cwgin   gain stage's input plate and the join to it     9.6
+cwgg    gain stage's gate routes and bias resistor      8.2
+======  ==============================================  =====
+
+The in to out part lowers Re(Yin), because out follows in with a gain of
+several times and a lagging phase. The capacitance on out and on the gain
+stage's gate lowers the real part of the drain load, which raises Re(Yin).
+The parts on in to vss change only the imaginary part. The first drawing
+had 9.2 fF from in to out and 30.4 fF on bgate (the booster capacitor's
+bottom plate); both were cut in the layout (the note on the drawn core,
+section 5). With every part on the Tian copies, the loop's phase margin
+moved by 0.2 degree and its gain at 100 MHz by 0.13 dB.
+
+7.6 Replica centring
+--------------------
+
+The sink, the CG, the booster and the cascode are written one line a
+finger in the input stage and in the replica, as drawn, because the kit
+scales the corner shift of the threshold by an instance's width (the note
+on the drawn core, section 5.3). With that, the replica is trimmed by two
+sizes set together: its drain resistor R_D' is 3.75 um long (about
+405 ohm), and its test source into vrep is 40.59 um against the
+reference's 40 um, which lowers its reading by a fixed fraction. The width
+was set so that the trimmed Re(Zin) of the extracted core lies inside the
+centring row at every corner, with the block rows replica_error_code0, 16
+and 31 inside +/-1.5%.
+
+The figures of the replica rows and of the centring row are in the README
+and in the note on the drawn core, from the sign-off run named there. The
+replica bench (bench/replica.sp) repeats the replica error on the
+extracted core: -0.9 to +1.9% over the three codes and five corners,
+against -3.5 to +5.7% before the finger lines were split
+(``signoff sim signoff/jialna.toml replica --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot``).
+
+8. Open points
 ==============
 
-The replica's error and the booster's gain miss their rows at some
-crossings of the ranges (doc/notes/crossings.rst). The replica's fixed drain
+The replica's error and the booster's gain missed their rows at some
+crossings of the ranges before the core was drawn (doc/notes/crossings.rst),
+and the crossings were not run again since. The replica's fixed drain
 resistor cannot follow the drain capacitance when the cap corner moves
 against the transistors.
+
+The replica was centred against the drawn core as it stands. The real
+parts of the active inductor and of the gain stage's input at 1.6 GHz
+enter Re(Yin), so a change to either must be followed by the
+input_stage testbench and the startup testbench at the five corners.

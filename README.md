@@ -12,6 +12,8 @@ res_high_po load follows, and a source-follower test buffer drives 50 ohm.
 At start-up a 5-bit current DAC, a full-scale replica of the input stage, an
 offset-storing comparator and a successive-approximation search in
 SystemVerilog calibrate the input match to an on-chip reference resistor.
+The core (active inductor, input stage and gain stage) is drawn, and every
+figure of the whole amplifier is simulated on its extracted layout.
 
 ## 1 Block diagram
 
@@ -35,60 +37,80 @@ SystemVerilog calibrate the input match to an on-chip reference resistor.
                       +------------------------------------+   +---------------------+
 ```
 
+The active inductor with its coupling capacitor, the input stage and the
+gain stage form lna_core, the drawn core (doc/figures/lna_core_layout.png).
+The bias blocks, the replica, the comparator, the buffer and the logic are
+schematic or RTL.
+
 ## 2 Results
 
-Every figure below is from the schematic, taken from the run
-`signoff run signoff/jialna.toml` of 2026-12-24 that ended SIGNOFF OPEN
-(build/signoff/jialna/report.json). The typical column is tt, 1.8 V and
-27 C. The worst column is the worst of the five corners of the
-specification's limits (tt, ss_cold, ss_hot, ff_cold, ff_hot), or of the
-eight fixed-seed mismatch samples at tt.
+The figures below come from the run `signoff run signoff/jialna.toml` of
+2026-12-24 that ended SIGNOFF OPEN (build/signoff/jialna/report.json),
+made on the final design. Every whole-amplifier figure (function, S21,
+S11, NF, Re(Zin), calibration, K, delta, quiet, power) is simulated on the
+extracted core, lna_core as Magic extracts it from the drawn layout, with
+the bias blocks, replica, comparator, buffer and the logic's drivers as
+schematics. The typical column is tt, 1.8 V and 27 C. The worst column is
+the worst of the five corners of the specification's limits (tt, ss_cold,
+ss_hot, ff_cold, ff_hot), or of the eight fixed-seed mismatch samples at
+tt.
 
 | Row | Limit | Typical | Worst | Where | Status |
 |---|---|---|---|---|---|
-| function (gain at 1.6 GHz after calibration) | at least 10 dB | 23.8 dB | 22.5 dB | ff_hot | met |
-| S21, 0.8 to 2.4 GHz | at least 10 dB | 21.5 dB | 19.5 dB | ss_hot | met |
-| S11, 0.8 to 2.4 GHz | at most -7 dB | -15.8 dB | -14.1 dB | ss_hot | met |
-| NF, 0.8 to 2.4 GHz, from .noise | at most 6.5 dB | 5.1 dB | 6.3 dB | ss_hot | met |
-| Re(Zin) at 1.6 GHz after calibration | 40 to 62 ohm | 50.7 ohm | 43.1 and 59.4 ohm | ff_cold, ss_hot | met |
-| Re(Zin), mismatch | 40 to 62 ohm | | 50.2 to 51.3 ohm | 8 samples | met |
-| calibration time after en | at most 2 us | 1.78 us | 1.78 us | every corner | met |
-| Rollett K, 10 MHz to 10 GHz | above 1 | 3387 | 1421 | ff_cold | met |
-| abs(delta), 10 MHz to 10 GHz | below 1 | 0.947 | 0.953 | ff_cold | met |
-| quiet output after calibration | at most 1 mV | 1.3 uV | 16 uV | ss_hot | met |
-| power, typical | at most 26 mW | 23.2 mW | | | met |
-| IIP3, typical (stretch) | at least -12 dBm | -19.7 dBm | | | missed |
-| S11 (stretch) | at most -10 dB | -15.8 dB | -14.1 dB | ss_hot | met |
+| function (gain at 1.6 GHz after calibration) | at least 10 dB | 23.7 dB | 22.4 dB | ff_hot | met, extracted core |
+| S21, 0.8 to 2.4 GHz | at least 10 dB | 21.4 dB | 19.5 dB | ss_hot | met, extracted core |
+| S11, 0.8 to 2.4 GHz | at most -7 dB | -14.2 dB | -12.6 dB | ss_hot | met, extracted core |
+| NF, 0.8 to 2.4 GHz, from .noise | at most 6.5 dB | 5.3 dB | 6.46 dB | ss_hot | met, extracted core |
+| Re(Zin) at 1.6 GHz after calibration | 40 to 62 ohm | 50.4 ohm | 42.4 and 58.5 ohm | ff_cold, ss_hot | met, extracted core |
+| Re(Zin), mismatch | 40 to 62 ohm | | 49.9 to 51.2 ohm | 8 samples | met, extracted core |
+| calibration time after en | at most 2 us | 1.78 us | 1.78 us | every corner | met, extracted core |
+| Rollett K, 10 MHz to 10 GHz | above 1 | | 1230 | ff_cold | met, extracted core |
+| abs(delta), 10 MHz to 10 GHz | below 1 | | 0.953 | ff_cold | met, extracted core |
+| quiet output after calibration | at most 1 mV | | 8 uV | ss_cold | met, extracted core |
+| power, typical | at most 26 mW | 23.2 mW | | | met, extracted core |
+| IIP3, typical (stretch) | at least -12 dBm | -19.6 dBm | | | missed, extracted core |
+| S11 (stretch) | at most -10 dB | -14.2 dB | -12.6 dB | ss_hot | met, extracted core |
+| core gain, drawn core alone (`signoff run signoff/lna_core.toml`) | at least 10 dB | | 26.4 dB | ff_hot | met, extracted core |
 
-The calibration's own rows are below, from the same run. The centring error
-is the trimmed Re(Zin) against the target that the corner's own R_ref sets,
-measured in the same run (50.7 ohm at tt).
+The calibration at each corner is listed below, from the startup bench of
+the same run on the extracted core. The target is the one that the
+corner's own R_ref sets, measured in the same run.
 
 | Corner | Code | Re(Zin) before trim (code 10000) | Re(Zin) after trim | Target | Error |
 |---|---|---|---|---|---|
-| tt | 01101 (13) | 48.4 ohm | 50.7 ohm | 50.7 ohm | +0.05% |
-| ss_cold | 01010 (10) | 50.3 ohm | 56.0 ohm | 56.2 ohm | -0.28% |
-| ss_hot | 01010 (10) | 53.6 ohm | 59.4 ohm | 59.0 ohm | +0.55% |
-| ff_cold | 10011 (19) | 45.1 ohm | 43.1 ohm | 42.5 ohm | +1.37% |
-| ff_hot | 10101 (21) | 47.4 ohm | 44.4 ohm | 44.7 ohm | -0.65% |
+| tt | 01101 (13) | 48.2 ohm | 50.4 ohm | 50.7 ohm | -0.65% |
+| ss_cold | 01100 (12) | 51.6 ohm | 55.0 ohm | 56.2 ohm | -2.16% |
+| ss_hot | 01011 (11) | 54.1 ohm | 58.5 ohm | 59.0 ohm | -0.82% |
+| ff_cold | 10010 (18) | 43.7 ohm | 42.4 ohm | 42.5 ohm | -0.33% |
+| ff_hot | 10100 (20) | 46.2 ohm | 43.8 ohm | 44.7 ohm | -1.98% |
 
 Over the eight mismatch samples at tt the trimmed Re(Zin) has a sigma over
-mean of 0.75% (limit 2%) with codes 10 steps or more from either end, and
-the untrimmed value spreads 46.2 to 49.2 ohm. The replica's error against
-the main stage is -0.8 to +1.1% at codes 0, 16 and 31 (limit 1.5%), the
+mean of 0.94% (limit 2%) with codes 10 steps or more from either end, and
+the untrimmed value spreads 46.4 to 48.6 ohm. The gain over eight seeds at
+ss_cold and ss_hot is at least 22.4 dB, and the input resonance lies at
+0.81 to 1.03 GHz. These are extracted-core figures of the same run. The
+block rows of that run are schematic, from the block testbenches: the
+replica's error against the main stage is -1.2 to +1.3% at codes 0, 16 and
+31 (limit 1.5%), with the drawn stage's wiring added to the bench; the
 comparator's decision noise is at most 0.25 LSB (an estimate from .noise
-with kT/C, limit a third of an LSB), the input resonance lies at 0.83 to
-1.05 GHz, and the gain over eight seeds at ss_cold and ss_hot is at least
-22.5 dB. Rows missed and parts not built, each with its best figure, are in
-signoff/pending. The crossings of the ranges are in
-doc/notes/crossings.rst. The model, the logic's Verilator and reset
-benches, its OpenROAD flow, the layout and the datasheet are not built yet.
-CI took 319 s of wall time on 8 cores for that run.
+with kT/C, limit a third of an LSB).
+
+The drawn core is 29,159 um² (335 x 87 um with its bias stubs) and passes DRC in the kit's
+KLayout deck and in Magic, and LVS in netgen, in `signoff run
+signoff/lna_core.toml`, which ended SIGNOFF PASS on the same design.
+Magic extracts 1632 fF of wiring. The layout, its design failures and the
+drawn inductor's own figures are in doc/notes/layout.rst and
+doc/notes/active_inductor.rst, section 6. Rows missed and parts not built,
+each with its best figure, are in signoff/pending. The crossings of the
+ranges in doc/notes/crossings.rst were run before the core was drawn. The
+model, the logic's Verilator and reset benches, its OpenROAD flow and the
+datasheet are not built yet.
 
 ## 3 Use
 
 The project needs these tools on the path: ngspice 45 with its XSPICE
-ivlng plug-in, Icarus Verilog, Python 3.11 and `signoff`, the sign-off
+ivlng plug-in, Icarus Verilog, Python 3.11 with gdstk, Magic, netgen and
+KLayout with the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off
 command of this workplace. `signoff` judges every figure against the
 specification's limits. Its last line is the verdict, and only
 SIGNOFF PASS is signed off.
@@ -103,7 +125,7 @@ make sim CORNER=ss VDD=1.62 TEMP=-40
 Both end with one line, for example
 
 ```
-startup ff_cold temp=85.0: code 10101 (21), Re(Zin) at 1.6 GHz 47.4 ohm before trim (code 10000), 44.4 ohm after
+startup ff_cold temp=85.0: code 10100 (20), Re(Zin) at 1.6 GHz 46.2 ohm before trim (code 10000), 43.8 ohm after
 ```
 
 CORNER picks the limits' corner of that process (ss_cold, ff_cold or tt),
@@ -132,18 +154,22 @@ The table below lists the make targets.
 | `make signoff` | `signoff run signoff/jialna.toml`, every row at every corner |
 | `make gmid` | regenerates the gm/ID tables in gmid/ from ngspice (about 2 minutes) |
 | `make cases` | regenerates the generated test cases in tests/cases/ |
-| `make layout`, `make extract`, `make model`, `make datasheet` | not built yet, exit non-zero |
+| `make layout` | draws lna_core with gdstk into build/layout/lna_core.gds and writes doc/figures/lna_core_layout.png |
+| `make extract` | Magic's extraction of the drawn core (build/extracted/lna_core.spice), then the sparam and startup benches at tt on it |
+| `signoff run signoff/lna_core.toml` | DRC in KLayout and Magic, LVS, extraction, the core bench at every corner and the planted layout fault |
+| `make model`, `make datasheet` | not built yet, exit non-zero |
 
 ## 4 Repository
 
 | Folder | Contents |
 |---|---|
 | circuit/ | the nine leaf cells and the two levels above them, hand-written SPICE (bias_dac.spice is typed out by circuit/bias_dac.py) |
+| layout/ | the gdstk scripts of the drawn core: one a block, lna_core.py above them, devices.py for the shapes |
 | logic/ | the calibration logic, its d_cosim wrapper and subcircuit |
 | bench/ | ngspice testbenches and the logic testbench |
 | jialna/ | Python measurement code |
 | gmid/ | gm/ID table generator and its generated tables |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
 | crossings/ | the configuration that adds the crossings of the ranges |
-| doc/ | design review and design notes |
-| tests/ | pytest, with generated cases in tests/cases/ and the planted fault's patch in tests/faults/ |
+| doc/ | design review, design notes and the layout picture (doc/figures, written by `make layout`) |
+| tests/ | pytest, with generated cases in tests/cases/ and the planted faults' patches in tests/faults/ |
