@@ -372,7 +372,7 @@ model with fixed L and C.
 -------------
 
 The cell is drawn by layout/active_inductor.py with the devices of
-layout/devices.py. It is 152.77 um wide and 84.0 um high (12,833 um²). A
+layout/devices.py. It is 134.56 um wide and 84.0 um high (11,303 um²). A
 substrate tap ring runs inside the edge, the vss rail (metal3, 2 um) along
 the bottom edge and the vdd rail along the top. From left to right the cell
 holds the DAC diode and the first Widlar stage between their filter
@@ -391,10 +391,10 @@ carries x.
 =====  ======  ================================
 Pin    Layer   Box (x0, y0, x1, y1)
 =====  ======  ================================
-port   metal3  149.77, 37.0, 152.77, 47.0
+port   metal3  131.56, 37.0, 134.56, 47.0
 bias   metal2  1.2, 0, 1.7, 0.5 (stub from y 0)
-vdd    metal3  0, 82.0, 152.77, 84.0
-vss    metal3  0, 0, 152.77, 2.0
+vdd    metal3  0, 82.0, 134.56, 84.0
+vss    metal3  0, 0, 134.56, 2.0
 =====  ======  ================================
 
 6.2 Coupling capacitor

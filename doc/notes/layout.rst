@@ -27,13 +27,15 @@ The blocks share one convention, so that the level above only joins them.
    * - vdd
      - met3 rail, 2 um, along the top edge; lower blocks are strapped up to the core's top rail
    * - RF
-     - met3 or met4 at the left and right edges, 2 um wide or more
+     - met3 at the left and right edges, 2 um wide or more
    * - bias
      - met2 stubs at the bottom edge, run 3 um below the core and labelled there
 
 The RF joins run through the 6 um gaps between the blocks. ``rf_in`` is the
-met4 band that joins the inductor's port to the input stage's input, and
-``cg_out`` steps from met3 to the gain stage's met4 input in the second gap.
+met3 band that joins the inductor's port to the input stage's input, and
+``cg_out`` is a met3 band from the input stage's output to the gain stage's
+input in the second gap. All three RF pins are met3, the plates of the
+stacked coupling capacitors that face the substrate.
 
 2. Blocks
 =========
@@ -42,8 +44,9 @@ The active inductor, its layout and the schematic changes that the drawing
 needed are in the active inductor's note, section 6. The input stage's are in
 the input stage's note, section 7.
 
-The gain stage is 82 x 29.2 um. Its 1 pF coupling capacitor sits at the left
-with its top plate on the input. The i_gain receiver and its copy share one
+The gain stage is 82 x 29.2 um. Its 1 pF coupling capacitor sits at the
+left, two MIMs stacked with the gate on the shared met4 plate and the
+input on the met3 and met5 plates. The i_gain receiver and its copy share one
 diffusion and a source strip, and the bias diode is one amplifier finger
 beside the ten-finger amplifier. The cascode is drawn above the amplifier,
 and the 1:10 PMOS mirror is one 22-finger row under the vdd rail whose two
