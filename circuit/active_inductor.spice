@@ -97,7 +97,7 @@ xm2   vdd   y     s     vss  sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15  nf=2  a
 * follower degeneration, 1.4 kOhm; it sets the loss and flattens it over code
 xr2   s     x     vss   sky130_fd_pr__res_high_po w=1 l=3.2
 
-* Phase lead at the gyrator node. The pole at d lags gm1 and gives the
+* Phase advance at the gyrator node. The pole at d lags gm1 and gives the
 * port a negative conductance near 2 GHz, most at the slow corners. A
 * gate-oxide capacitor in series with 3.9 kOhm of poly adds a zero that
 * cancels it, and the zero moves down with the resistor corner as the

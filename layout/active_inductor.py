@@ -296,16 +296,16 @@ def draw(labels=False):
     column(s, "m2", 85.0, 32.2, 34.65)
     s.via_at("m1", "m2", 85.0, 32.4)
 
-    # phase lead
+    # phase advance
     heads = resistor(s, 86.5, 40.0, 1, 11)
     column(s, "m2", 87.0, 37.45, 39.1)
     s.via_at("m1", "m2", 87.0, 39.0)
-    lead = Mos(s, 86.2, 54.8, NFET, 2.3, 1, 1, bar="bottom")
-    s.rect("m1", 86.65, heads[0][1][3] - 0.15, 87.35, lead.bars["bottom"][3])
-    tap_y = lead.top + 0.55
+    advance = Mos(s, 86.2, 54.8, NFET, 2.3, 1, 1, bar="bottom")
+    s.rect("m1", 86.65, heads[0][1][3] - 0.15, 87.35, advance.bars["bottom"][3])
+    tap_y = advance.top + 0.55
     tap(s, 86.0, tap_y, 88.1, tap_y + 0.41, "p")
     for index in (0, 1):
-        x0, y0, x1, y1 = lead.strips[index]
+        x0, y0, x1, y1 = advance.strips[index]
         s.rect("m1", x0, y0, x1, tap_y + 0.15)
     column(s, "m1", 87.0, tap_y + 0.15, HEIGHT - 0.5)
 

@@ -33,18 +33,15 @@ def shifted(pin, dx):
 
 def join(sheet, left, right, x0, x1):
     """Join a pin on a block's right edge to one on the next block's left
-    edge through the gap between x0 and x1: a vertical band in the left
-    pin's metal, then a via up or down to the right pin's metal."""
-    (layer_a, (_, a0, _, a1)), (layer_b, (_, b0, _, b1)) = left, right
+    edge, both in the same metal, through a vertical band in the gap
+    between x0 and x1."""
+    (layer, (_, a0, _, a1)), (other, (_, b0, _, b1)) = left, right
+    assert layer == other, "RF pins of neighbouring blocks must share a metal"
     middle = (x0 + x1) / 2
     low, high = min(a0, b0), max(a1, b1)
-    sheet.rect(layer_a, left[1][0], a0, middle + 1.0, a1)
-    sheet.rect(layer_a, x0 + 1.0, low, middle + 1.0, high)
-    if layer_a != layer_b:
-        sheet.via(min(layer_a, layer_b), max(layer_a, layer_b), middle - 0.6, b0 + 0.4, middle + 0.6, b1 - 0.4)
-        sheet.rect(layer_b, middle - 1.0, b0, right[1][2], b1)
-    else:
-        sheet.rect(layer_b, middle - 1.0, b0, right[1][2], b1)
+    sheet.rect(layer, left[1][0], a0, middle + 1.0, a1)
+    sheet.rect(layer, x0 + 1.0, low, middle + 1.0, high)
+    sheet.rect(layer, middle - 1.0, b0, right[1][2], b1)
     return (x0 + 1.0, low, middle + 1.0, high)
 
 

@@ -53,19 +53,19 @@ vss    ground
 
 The main devices at tt and mid code are listed below.
 
-=================================  ===============  ===========  ==========
-Device                             Size (w/l, um)   Current      gm
-=================================  ===============  ===========  ==========
-xm1 transconductor, lvt            24/0.15          795 uA       7.51 mS
-xm3 cascode, lvt                   32/0.22          385 uA       5.20 mS
-xm2 follower, lvt                  12/0.15          33 uA        0.70 mS
-xmpl gyrator node load             98/0.7           385 uA       2.62 mS
-xmpd feed at the cascode source    182/0.5          410 uA       4.17 mS
-xrpd feed source resistor          20/15            410 uA       0.26 kOhm
-xmcz phase-lead capacitor          2.3/1, with 3.9k
-xcc coupling capacitor             6 x 12.43/12.43, stacked      3.7 pF
-xmw1, xmw2 Widlar outputs          320/1, 32/1      4.1, 7.1 uA
-=================================  ===============  ===========  ==========
+=================================  ========================  ===========  ==========
+Device                             Size (w/l, um)            Current      gm
+=================================  ========================  ===========  ==========
+xm1 transconductor, lvt            24/0.15                   795 uA       7.51 mS
+xm3 cascode, lvt                   32/0.22                   385 uA       5.20 mS
+xm2 follower, lvt                  12/0.15                   33 uA        0.70 mS
+xmpl gyrator node load             98/0.7                    385 uA       2.62 mS
+xmpd feed at the cascode source    182/0.5                   410 uA       4.17 mS
+xrpd feed source resistor          20/15                     410 uA       0.26 kOhm
+xmcz phase-advance capacitor       2.3/1, with 3.9k
+xcc coupling capacitor             6 x 12.43/12.43, stacked               3.7 pF
+xmw1, xmw2 Widlar outputs          320/1, 32/1               4.1, 7.1 uA
+=================================  ========================  ===========  ==========
 
 2. Performance
 ==============
@@ -74,7 +74,7 @@ The figures below are schematic, from
 ``signoff sim signoff/jialna.toml active_inductor --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot`` on bench/active_inductor.sp, run before
 the cell was drawn (with 5 fF wire-load estimates on x, y and d and the
-former phase lead of 17 fF and 2.7 kOhm). Section 6 gives the schematic and
+former phase advance of 17 fF and 2.7 kOhm). Section 6 gives the schematic and
 extracted figures of the drawn cell. The bench
 feeds each copy of the cell from its own gm_bias and bias_dac, with iref at
 20 uA and the code on voltage sources, so the DAC current follows the corner
@@ -190,7 +190,7 @@ transconductor's gm, its source swung 3.4 times the gate voltage, and the
 gate-drain capacitance of a 60 um transconductor raised the port
 capacitance to 100 fF. The pole at the same node raised the inductance by
 43% from 0.8 to 1.6 GHz. The cascode now carries half of the current and the
-phase lead of section 1 cancels what is left of the pole.
+phase advance of section 1 cancels what is left of the pole.
 
 3.3 Load headroom at 1.62 V and -40 C
 -------------------------------------
@@ -224,7 +224,7 @@ it is 0.078 mS at ff_cold, most of it the output conductance of a 0.15 um
 cascode over a 0.15 um transconductor. Once the inductance at ff_cold fell
 to 37 nH, that gave a loss of 0.56 mS there. The cascode is now 0.22 um
 long. At 0.25 um the loss fell to 0.25 mS but became negative at ss_hot
-without the phase lead.
+without the phase advance.
 
 3.6 Negative loss at the slow corners
 -------------------------------------
@@ -306,7 +306,7 @@ self-resonance fell to 2.31 GHz at ss_hot. Neither brings the spread under
 
 Attempt 2 raised g_m1 with a feed of 0.6 mA at the cascode source on a
 degenerated diode of its own, a 9.8 pF coupling capacitor and the phase
-lead. It met the resonance and noise targets with 1.1 mA, and failed as in
+advance. It met the resonance and noise targets with 1.1 mA, and failed as in
 section 3.7.
 
 Attempt 3 is the cell of section 1. The spread is 2.17. The resonance with
@@ -378,7 +378,7 @@ the bottom edge and the vdd rail along the top. From left to right the cell
 holds the DAC diode and the first Widlar stage between their filter
 capacitors, the second Widlar stage with its resistor in the n-well, the
 PMOS mirror and the feed with its source resistor above the NMOS mirrors
-and the gyrator core, the gyrator resistors and the phase lead with cg
+and the gyrator core, the gyrator resistors and the phase advance with cg
 below them, and the coupling capacitor against the right edge. The bottom
 plates of the filter capacitors are part of the rails. No device or wire
 lies under a capacitor. The mirror diodes sit beside their copies with the
@@ -440,7 +440,7 @@ straight legs in series, each its own device, and each leg length gives the
 total of the single resistor at tt within 0.02% on the kit's model. The
 coupling capacitor is twelve units of 12.43 um, 3.7 pF in all (both MIM
 models have the same area and perimeter terms). The wire-load estimates at x, y and d are removed, since
-the extraction gives the wiring. The phase lead is sized for the drawn
+the extraction gives the wiring. The phase advance is sized for the drawn
 cell, as in section 6.4. The changes are listed below.
 
 ======  =====================  =========================================
@@ -459,18 +459,18 @@ cwy     5 fF                   removed
 cwd     5 fF                   removed
 ======  =====================  =========================================
 
-6.4 Phase lead on the extracted cell
-------------------------------------
+6.4 Phase advance on the extracted cell
+---------------------------------------
 
 The extraction puts about 40 fF on node d, against the junctions alone in
 the schematic. Most of it lies inside the devices: 17 fF from the drain to
 the source strips of xmpd, 9 fF to its gates (pm) and 5 fF to y through
 xm3. The routing of d (a metal2 track across xmpd and one metal3 column)
 adds about 7 fF and was already short. The larger capacitance lowers the
-pole at d, and with the former phase lead the least Re(Z) at ss_hot was
+pole at d, and with the former phase advance the least Re(Z) at ss_hot was
 -34 ohm on the extracted cell.
 
-The lead was swept on the extracted netlist at ss_hot. A larger gate
+The phase advance was swept on the extracted netlist at ss_hot. A larger gate
 capacitor cancels the lag but adds to C_y and lowers the resonance with
 410 fF, and a longer resistor beyond about 12 um brings the negative
 conductance back. The figures at ss_hot are listed below.
@@ -530,7 +530,7 @@ analog that lists the cell's layout, the five corners and the block's
 rows. The command was
 ``signoff sim ai_ext.toml active_inductor --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``.
 The figures are listed below, at mid code where no code is named, before
-(the single MIM and the former phase lead) and after.
+(the single MIM and the former phase advance) and after.
 
 =============================  =======  =======  =======  =======  =======  ====
 Figure                         tt       ss_cold  ss_hot   ff_cold  ff_hot   unit
@@ -598,7 +598,7 @@ noise factor, before           0.385    0.243    0.228    0.681    0.465
 noise factor, after            0.373    0.237    0.223    0.650    0.447
 =============================  =======  =======  =======  =======  =======  ====
 
-On the schematic the new lead raises the loss by 0.04 to 0.11 mS (0.442 mS
+On the schematic the new phase advance raises the loss by 0.04 to 0.11 mS (0.442 mS
 at ff_cold against the 0.5 mS row), lowers the inductance by up to 2.2% and
 the noise factor by up to 4.6%, and moves the resonance by less than 1%.
 

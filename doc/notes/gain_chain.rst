@@ -21,46 +21,47 @@ which keeps the sink saturated at 1.62 V. The buffer drives the testbench's
 
 The ports are listed below.
 
-=========  ==========  ==========================================================
-Cell       Port        Function
-=========  ==========  ==========================================================
-gain_stage in          RF input, AC-coupled (CG drain of the input stage)
-gain_stage out         RF output, DC level about 1.3 V at tt
-gain_stage iref        20 uA bias current in, from bias_dac ``i_gain``
-buffer     in          RF input, DC-coupled to gain_stage ``out``
-buffer     out         50 ohm test output, DC level about 0.56 V at tt
-buffer     iref        20 uA bias current in, from bias_dac ``i_buf``
-both       vdd, vss    supply
-=========  ==========  ==========================================================
+==========  ==========  ==========================================================
+Cell        Port        Function
+==========  ==========  ==========================================================
+gain_stage  in          RF input, AC-coupled (CG drain of the input stage)
+gain_stage  out         RF output, DC level about 1.3 V at tt
+gain_stage  iref        20 uA bias current in, from bias_dac ``i_gain``
+buffer      in          RF input, DC-coupled to gain_stage ``out``
+buffer      out         50 ohm test output, DC level about 0.56 V at tt
+buffer      iref        20 uA bias current in, from bias_dac ``i_buf``
+both        vdd, vss    supply
+==========  ==========  ==========================================================
 
 2. Performance
 ==============
 
-The figures below are schematic, from ``signoff sim signoff/jialna.toml gain_chain --corner
-CORNER`` at each corner on bench/gain_chain.sp, with a 400 ohm source and
-100 fF at the gain stage input. Gain is taken from the gain stage input node
-to the 50 ohm load. The input capacitance includes the 20 fF wire load
-estimate.
+The figures below are schematic, from ``signoff sim signoff/jialna.toml
+gain_chain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` on bench/gain_chain.sp
+with the final gain stage (ten 4.2 um fingers, stacked input capacitor, no
+wire-load estimates), a 400 ohm source and 100 fF at the gain stage input.
+Gain is taken from the gain stage input node to the 50 ohm load. The
+whole amplifier's figures on the extracted core are in the note on the
+drawn core.
 
-====================  =======  =======  =======  =======  =======  =======
-Figure                tt       ss_cold  ss_hot   ff_cold  ff_hot   unit
-====================  =======  =======  =======  =======  =======  =======
-gain at 0.8 GHz       4.62     5.38     2.93     4.59     3.26     dB
-gain at 1.6 GHz       4.10     4.62     1.95     4.38     2.93     dB
-gain at 2.4 GHz       2.97     3.19     0.29     3.63     2.06     dB
-greatest gain         4.63     5.38     2.93     4.64     3.29     dB
-gain stage at 1.6 GHz 8.32     9.24     7.22     8.12     7.13     dB
-input capacitance     79.5     80.2     79.3     79.5     78.6     fF
-gain stage current    1.81     2.05     2.04     1.39     1.56     mA
-buffer current        4.86     4.55     4.55     4.97     5.00     mA
-output DC level       0.56     0.22     0.23     0.92     0.91     V
-====================  =======  =======  =======  =======  =======  =======
+======================  =======  =======  =======  =======  =======  =======
+Figure                  tt       ss_cold  ss_hot   ff_cold  ff_hot   unit
+======================  =======  =======  =======  =======  =======  =======
+gain at 0.8 GHz         5.29     6.25     4.44     6.03     4.10     dB
+gain at 1.6 GHz         4.92     5.72     3.73     5.91     3.87     dB
+gain at 2.4 GHz         3.96     4.55     2.35     5.28     3.12     dB
+greatest gain           5.31     6.26     4.44     6.10     4.14     dB
+gain stage at 1.6 GHz   9.15     10.03    8.61     9.68     8.08     dB
+input capacitance       66.6     66.2     65.0     68.1     67.2     fF
+gain stage current      2.09     1.87     1.97     2.19     2.23     mA
+buffer current          4.84     4.71     4.70     4.89     4.95     mA
+output DC level         0.55     0.32     0.31     0.80     0.81     V
+======================  =======  =======  =======  =======  =======  =======
 
 The greatest gain over 10 MHz to 10 GHz lies between 0.75 and 1 GHz at every
 corner, where the high-pass of the 10 pF output coupling into 50 ohm (318 MHz)
 meets the roll-off of the stages. It exceeds the gain at 0.8 GHz by at most
-0.05 dB, so the chain shows no peaking. At tt with vdd at 1.62 V the gain at
-2.4 GHz is 3.62 dB at -40 C and 1.59 dB at 85 C.
+0.07 dB, so the chain shows no peaking.
 
 3. Design notes
 ===============
@@ -108,7 +109,7 @@ ngspice reads a ``*`` after the value of a capacitor as a parameter and stops.
 The wire load estimate comment is therefore placed on the line above each
 capacitor.
 
-3.3 Gain lost to the bias diode's mismatch
+3.6 Gain lost to the bias diode's mismatch
 ------------------------------------------
 
 The first stage was biased from one 0.42 um finger at 20 uA, copied a
