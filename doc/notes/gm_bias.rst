@@ -74,7 +74,12 @@ coupling capacitor  cap_mim_m3_1, 22 um x 22 um (1 pF) in the testbench
 ==============
 
 The figures below are schematic, from the run ``signoff run
-signoff/jialna.toml`` of 2026-12-24 on bench/gm_bias.sp at each corner. A is
+signoff/jialna.toml`` of 2026-12-24 on bench/gm_bias.sp at each corner, made
+before the core was drawn. The diodes and the degenerated side are now
+written one line a finger, as drawn (the note on the drawn core, section
+5.3), and the booster load of the testbench likewise; the final run of that
+command gives A from 2.37 (ff_hot) to 2.58 (row boost_factor), and the
+table was not made again. A is
 the booster's gm times R_L, with R_L read from its DC drop in the same run.
 The supply change is the booster current at 1.98 V less that at 1.62 V, over
 its value at the corner's supply. The kick is 40 fC into ``vbn`` from a 1 V
