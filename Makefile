@@ -77,11 +77,22 @@ extract: layout logic
 	signoff sim $(CONFIG) sparam startup --corner tt --samples 0 --out build/extract
 
 # ------------------------------------------------------------------
-# Parts not built yet
+# Model and datasheet
 # ------------------------------------------------------------------
-model datasheet:
-	@echo "make $@: not built yet" >&2
-	@exit 1
+# The model bench and the comparator at the five corners, then the
+# mismatch runs at tt that the sweep draws from, then the sweep itself.
+# Its result is written to doc/model and doc/figures, failures too.
+SEEDS   ?= 200
+JOBS    ?= 8
+CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+model: logic
+	signoff sim $(CONFIG) model comparator --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/model/corners
+	signoff sim model/yield.toml comparator latch_offset mismatch --corner tt --samples 30 -j $(JOBS) --out build/model/mismatch
+	python3 -m jialna.yield_sweep --seeds $(SEEDS) --command "make model SEEDS=$(SEEDS)"
+
+# From the last whole sign-off run (make signoff) and the last sweep.
+datasheet:
+	python3 -m jialna.datasheet
 
 clean:
 	rm -rf build

@@ -199,19 +199,31 @@ let first_rise  = (vp449 - vn449) - (vp399 - vn399)
 let second_rise = (vp649 - vn649) - (vp599 - vn599)
 let preamp_gain_strobe = (second_rise - first_rise) / lsb_v
 
+* Offset left after storage, referred to the input: the output difference
+* with both inputs idle, before the first test step. The latch's own
+* offset, divided by this gain, is not in it.
+let cmp_residual_uv = 1e6 * (vp399 - vn399) / preamp_gain_strobe
+
 * Error left by the idle-level shift, referred to the input
 let shift_second = abs((vp599 - vn599) - (vp399 - vn399))
 let shift_third  = abs((vp799 - vn799) - (vp399 - vn399))
 let cmp_shift_error_uv = 1e6 * (shift_second + shift_third + abs(shift_second - shift_third)) / 2 / preamp_gain_strobe
 
-* Decision time from the strobe edge to the output crossing
-meas tran t_strobe2 when v(strobe)=0.9 rise=2
-meas tran t_rise    when v(cmp)=0.9 rise=1 from=650n
-meas tran t_strobe3 when v(strobe)=0.9 rise=3
-meas tran t_fall    when v(cmp)=0.9 fall=1 from=850n
-let decision_second = t_rise - t_strobe2
-let decision_third  = t_fall - t_strobe3
-let cmp_decision_ns = 1e9 * (decision_second + decision_third + abs(decision_second - decision_third)) / 2
+* Decision time from the strobe edge to the output crossing. A wrong
+* decision has no crossing to time, so it is timed only after two right
+* ones, and the rows on the decisions report the miss.
+let decisions_right = cmp_pos_correct * cmp_neg_correct
+if decisions_right > 0.5
+  meas tran t_strobe2 when v(strobe)=0.9 rise=2
+  meas tran t_rise    when v(cmp)=0.9 rise=1 from=650n
+  meas tran t_strobe3 when v(strobe)=0.9 rise=3
+  meas tran t_fall    when v(cmp)=0.9 fall=1 from=850n
+  let decision_second = t_rise - t_strobe2
+  let decision_third  = t_fall - t_strobe3
+  let cmp_decision_ns = 1e9 * (decision_second + decision_third + abs(decision_second - decision_third)) / 2
+  set cmp_decision_ns_s = $&cmp_decision_ns
+end
+set decisions_right_s = $&decisions_right
 
 * Noise estimate. Transient devices are silent, so the noise is taken
 * from .noise at the corner's temperature and integrated from 1 MHz
@@ -223,8 +235,8 @@ let cmp_decision_ns = 1e9 * (decision_second + decision_third + abs(decision_sec
 * Plot names move after the reset above, so figures are kept as variables
 set cmp_pos_correct_s = $&cmp_pos_correct
 set cmp_neg_correct_s = $&cmp_neg_correct
-set cmp_decision_ns_s = $&cmp_decision_ns
 set cmp_shift_error_uv_s = $&cmp_shift_error_uv
+set cmp_residual_uv_s = $&cmp_residual_uv
 set preamp_gain_strobe_s = $&preamp_gain_strobe
 set preamp_ua_s = $&preamp_ua
 set preamp_off_na_s = $&preamp_off_na
@@ -255,8 +267,11 @@ echo "rep_step_mv = $rep_step_mv_s"
 echo "rep_lsb_uv = $rep_lsb_uv_s"
 echo "cmp_pos_correct = $cmp_pos_correct_s"
 echo "cmp_neg_correct = $cmp_neg_correct_s"
-echo "cmp_decision_ns = $cmp_decision_ns_s"
+if $decisions_right_s > 0.5
+  echo "cmp_decision_ns = $cmp_decision_ns_s"
+end
 echo "cmp_shift_error_uv = $cmp_shift_error_uv_s"
+echo "cmp_residual_uv = $cmp_residual_uv_s"
 echo "preamp_gain = $preamp_gain_s"
 echo "preamp_gain_strobe = $preamp_gain_strobe_s"
 echo "stage1_gain = $stage1_gain_s"

@@ -92,7 +92,7 @@ module jialna_cal_tb;
     task automatic check(input string what, input logic ok);
         if (ok !== 1'b1) begin
             failures = failures + 1;
-            $display("FAIL %0t ns  %s  (code %b, rep_en %b, sample %b, test %b, strobe %b, done %b)",
+            $display("FAIL %0.0f ns  %s  (code %b, rep_en %b, sample %b, test %b, strobe %b, done %b)",
                      $realtime, what, code, rep_en, sample, test, strobe, done);
         end
     endtask
@@ -127,18 +127,10 @@ module jialna_cal_tb;
         check("start: replica on", rep_en === 1'b1);
         check("start: booster gate tracking", track === 1'b1);
         check("start: done cleared", done === 1'b0);
-        fork : watch
-            begin
-                @(posedge done);
-                disable watch;
-            end
-            begin
-                wait_cycles(60);
-                check("done within 60 cycles", 1'b0);
-                disable watch;
-            end
-        join
-        #1;
+        // done is polled, since under Verilator a fork that disables its
+        // own block never joins.
+        for (int cycle = 0; cycle < 60 && done !== 1'b1; cycle++) wait_cycles(1);
+        check("done within 60 cycles", done === 1'b1);
         cycles = (done_time - en_time) / PERIOD;
         check($sformatf("target %0d: final code %0d", value, code), code === value);
         check($sformatf("target %0d: %0.2f cycles to done", value, cycles),
@@ -152,6 +144,13 @@ module jialna_cal_tb;
     // ------------------------------------------------------------------
     // Sequence
     // ------------------------------------------------------------------
+    // The sequence ends after about 1730 cycles. A run that has not ended by
+    // 4000 prints no tally, so the figure is missing rather than zero.
+    initial begin
+        repeat (4000) @(posedge clk);
+        $fatal(1, "jialna_cal_tb did not finish within 4000 cycles");
+    end
+
     initial begin
         #(3.3 * PERIOD);
         check_parked("reset");

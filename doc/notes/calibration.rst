@@ -182,5 +182,7 @@ The following have not been run or are not yet covered:
 
 - The latch's own noise, divided by the preamplifier gain of about 2000, is
   left out of cmp_noise_lsb.
-- The Verilator testbench, the reset test for unknown outputs and the
-  OpenROAD flow of jialna_cal.
+- The DAC's unit currents under mismatch: the model's yield sweep draws
+  none of them (doc/notes/model.rst, section 5.3). The Verilator and reset
+  benches and the OpenROAD flow of jialna_cal are in doc/notes/logic.rst
+  and doc/notes/flow.rst.

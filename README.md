@@ -100,18 +100,32 @@ KLayout deck and in Magic, and LVS in netgen, in `signoff run
 signoff/lna_core.toml`, which ended SIGNOFF PASS on the same design.
 Magic extracts 1632 fF of wiring. The layout, its design failures and the
 drawn inductor's own figures are in doc/notes/layout.rst and
-doc/notes/active_inductor.rst, section 6. Rows missed and parts not built,
+doc/notes/active_inductor.rst, section 6. Rows missed,
 each with its best figure, are in signoff/pending. The crossings of the
-ranges in doc/notes/crossings.rst were run before the core was drawn. The
-model, the logic's Verilator and reset benches, its OpenROAD flow and the
-datasheet are not built yet.
+ranges in doc/notes/crossings.rst were run before the core was drawn.
+
+The model (doc/notes/model.rst), fitted to block runs at each corner,
+agrees with the transistor path on the extracted core within 0.19 dB on
+S21 at 1.6 GHz at the five corners (row model_agreement, limit 1 dB). Its
+calibration yield over 200 fixed seeds (`make model SEEDS=200`,
+doc/model/yield.rst) holds Re(Zin) within 40 to 62 ohm, S21, S11, NF and
+the code margin in every seed at every corner, and misses the centring
+row's 3% in 12% of the seeds at ss_cold and in under 2% at ff_cold and
+ff_hot, both listed in signoff/pending. The calibration logic passes its
+testbench in Icarus and Verilator and its reset test with no unknown
+output (doc/notes/logic.rst). Routed by the kit's OpenROAD flow on
+sky130_fd_sc_hd, it has no violation, 4.97 ns of setup slack at the slow
+corner and 0.17 ns of hold slack at the fast corner with a 5% derate, and
+draws 69.7 uW at the fast corner (doc/notes/flow.rst). The datasheet,
+doc/datasheet.rst, lists every row at every corner with its source.
 
 ## 3 Use
 
 The project needs these tools on the path: ngspice 45 with its XSPICE
-ivlng plug-in, Icarus Verilog, Python 3.11 with gdstk, Magic, netgen and
-KLayout with the SKY130 kit under PDK_ROOT, and `signoff`, the sign-off
-command of this workplace. `signoff` judges every figure against the
+ivlng plug-in, Icarus Verilog, Verilator 5, Yosys and OpenROAD with
+OpenROAD-flow-scripts under FLOW_HOME, Python 3.11 with the packages of
+requirements.txt, Magic, netgen and KLayout with the SKY130 kit under
+PDK_ROOT, and `signoff`, the sign-off command of this workplace. `signoff` judges every figure against the
 specification's limits. Its last line is the verdict, and only
 SIGNOFF PASS is signed off.
 
@@ -150,14 +164,16 @@ The table below lists the make targets.
 | `make cal CORNER=ff TEMP=85` | the start-up transient with the logic, one run with no mismatch samples |
 | `make iip3` | the two-tone test at typical |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (doc/notes/crossings.rst), outside CI |
-| `make test` | pytest of the measurement code and the Icarus testbench of the logic |
+| `make test` | pytest of the measurement code, the model and the datasheet generator, the logic's testbench in Icarus and Verilator, and its reset test in Icarus |
 | `make signoff` | `signoff run signoff/jialna.toml`, every row at every corner |
 | `make gmid` | regenerates the gm/ID tables in gmid/ from ngspice (about 2 minutes) |
 | `make cases` | regenerates the generated test cases in tests/cases/ |
 | `make layout` | draws lna_core with gdstk into build/layout/lna_core.gds and writes doc/figures/lna_core_layout.png |
 | `make extract` | Magic's extraction of the drawn core (build/extracted/lna_core.spice), then the sparam and startup benches at tt on it |
 | `signoff run signoff/lna_core.toml` | DRC in KLayout and Magic, LVS, extraction, the core bench at every corner and the planted layout fault |
-| `make model`, `make datasheet` | not built yet, exit non-zero |
+| `make model SEEDS=200` | the model bench and the comparator at the five corners, the mismatch, comparator and latch benches with 30 samples at tt, then the calibration yield sweep, written to doc/model/ and doc/figures/model_yield_rin.png (about 15 minutes on 8 cores) |
+| `make datasheet` | doc/datasheet.rst and its plots from the last `make signoff` and the last `make model` |
+| `python3 flow/run.py` | the OpenROAD flow of the calibration logic into build/flow/, as the sign-off bench flow runs it |
 
 ## 4 Repository
 
@@ -166,10 +182,12 @@ The table below lists the make targets.
 | circuit/ | the nine leaf cells and the two levels above them, hand-written SPICE (bias_dac.spice is typed out by circuit/bias_dac.py) |
 | layout/ | the gdstk scripts of the drawn core: one a block, lna_core.py above them, devices.py for the shapes |
 | logic/ | the calibration logic, its d_cosim wrapper and subcircuit |
-| bench/ | ngspice testbenches and the logic testbench |
-| jialna/ | Python measurement code |
+| flow/ | the OpenROAD flow of the logic: its script, configuration and constraints |
+| bench/ | ngspice testbenches, the model's block deck and the logic's testbenches |
+| jialna/ | Python measurement code, the model, its fit and yield sweep, and the datasheet generator |
+| model/ | the configuration that adds the sampled runs of the yield sweep |
 | gmid/ | gm/ID table generator and its generated tables |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
 | crossings/ | the configuration that adds the crossings of the ranges |
-| doc/ | design review, design notes and the layout picture (doc/figures, written by `make layout`) |
+| doc/ | the datasheet, design review, design notes, the yield sweep's result (doc/model) and the plots (doc/figures, written by `make layout`, `make model` and `make datasheet`) |
 | tests/ | pytest, with generated cases in tests/cases/ and the planted faults' patches in tests/faults/ |
