@@ -689,7 +689,41 @@ def section_description(lines_by_row):
             worst = worst_line(lines)
             rows.append([label, number(worst.value), row.get("unit", ""), worst.where,
                          limit_text(row), worst.source])
-    return text + table(["Feature", "Value", "Unit", "Where", "Limit", "Source"], rows)
+    text += table(["Feature", "Value", "Unit", "Where", "Limit", "Source"], rows)
+    return text + reference_tracking(lines_by_row)
+
+
+def corner_span(lines):
+    """Least and greatest value over the lines that name one corner."""
+    found = [line for line in lines if line.value is not None and WHERE_CORNER.match(line.where)]
+    if len(found) < 2:
+        return None
+    return min(line.value for line in found), max(line.value for line in found)
+
+
+def reference_tracking(lines_by_row):
+    """What the calibration removes and what it follows: Re(Zin) is
+    trimmed to a quarter of R_ref, which is res_high_po on the die."""
+    trimmed = corner_span(lines_by_row.get("rin", []))
+    untrimmed = corner_span(lines_by_row.get("rin_untrimmed", []))
+    if trimmed is None or untrimmed is None:
+        return paragraph(
+            "The spread of Re(Zin) over the corners before and after calibration is not given, as",
+            "this run holds the rows rin and rin_untrimmed at fewer than two corners.")
+    source = lines_by_row["rin"][0].source
+    wider = (trimmed[1] - trimmed[0]) > (untrimmed[1] - untrimmed[0])
+    return paragraph(
+        "The calibration sets Re(Zin) to a quarter of the on-chip reference resistor R_ref, a",
+        "res_high_po resistor, so the trimmed Re(Zin) follows the resistor corner. Over the",
+        f"corners of section 3 it spans {number(trimmed[0])} to {number(trimmed[1])} ohm after",
+        f"calibration against {number(untrimmed[0])} to {number(untrimmed[1])} ohm before it",
+        f"({source}, rows rin and rin_untrimmed)"
+        + (", a wider spread, as the value before calibration follows the sheet only in part."
+           if wider else "."),
+        "The calibration removes the spread of the transistors, of temperature and of mismatch",
+        "about the target that the corner's own R_ref sets (rows rin_centring and rin_sigma), not",
+        "the spread of the sheet resistance. A receiver that needs a tighter match across process",
+        "needs a reference that does not follow the sheet, such as a resistor off the die.")
 
 
 def section_conditions(config):

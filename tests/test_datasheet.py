@@ -174,3 +174,36 @@ def test_pending_reasons_kept_as_written(tmp_path):
     assert items == [("t:spec:gain", "12% short; see `signoff sim`"), ("model", "not built")]
     assert datasheet.is_pending("t", "gain", items)
     assert not datasheet.is_pending("t", "s11", items)
+
+
+def _flat(text):
+    return " ".join(" ".join(text).split())
+
+
+def _lines(values):
+    return [datasheet.Line({"name": "row"}, where, value, "", None, "met", "extracted")
+            for where, value in values]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reference_tracking_spans_in_both_orders(order):
+    rin = _lines([("tt", 50.0), ("ss_hot", 58.5), ("ff_cold", 42.4)][::order])
+    untrimmed = _lines([("tt", 48.0), ("ss_hot", 54.1), ("ff_cold", 43.7),
+                        ("tt, 8 samples", 30.0)][::order])
+    text = datasheet.reference_tracking({"rin": rin, "rin_untrimmed": untrimmed})
+    flat = _flat(text)
+    assert "42.4 to 58.5 ohm after calibration against 43.7 to 54.1 ohm before" in flat
+    assert "a wider spread" in flat
+
+
+def test_reference_tracking_narrower_spread_not_called_wider():
+    rin = _lines([("tt", 50.0), ("ss_hot", 51.0)])
+    untrimmed = _lines([("tt", 45.0), ("ss_hot", 55.0)])
+    text = datasheet.reference_tracking({"rin": rin, "rin_untrimmed": untrimmed})
+    assert "wider" not in _flat(text)
+    assert "50 to 51 ohm after calibration against 45 to 55 ohm before" in _flat(text)
+
+
+def test_reference_tracking_without_corners_says_so():
+    text = datasheet.reference_tracking({"rin": _lines([("tt", 50.0)])})
+    assert "is not given" in _flat(text)
