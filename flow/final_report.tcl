@@ -1,9 +1,9 @@
 # ------------------------------------------------------------------
 # final_report.tcl  Worst slack of the routed logic by corner
 # ------------------------------------------------------------------
-# The flow's own report gives the worst slack over both corners. Setup
-# is judged at the slow corner and hold at the fast one, so each check
-# is reported again for one corner at a time, on the same parasitics.
+# The flow's own report gives the worst slack over both corners. Each
+# check is reported again for one corner at a time, on the same
+# parasitics, and every pairing of check and corner is judged.
 set corner_report $::env(REPORTS_DIR)/6_corners.rpt
 close [open $corner_report w]
 

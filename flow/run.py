@@ -159,10 +159,15 @@ def figures(home):
     cells = (metric(final, "finish__design__instance__count", final_path)
              - metric(final, "finish__design__instance__count__class:tap_cell", final_path))
 
+    # Setup at the slow corner and hold at the fast one are the locked
+    # rows' figures; the other two pairings are printed for rows of
+    # their own, so that no negative slack at either corner goes unseen.
     return {
-        "route_violations": int(violations),
-        "setup_slack_ns":   slack[("setup", "slow")],
-        "hold_slack_ns":    slack[("hold", "fast")],
+        "route_violations":    int(violations),
+        "setup_slack_ns":      slack[("setup", "slow")],
+        "hold_slack_ns":       slack[("hold", "fast")],
+        "setup_slack_fast_ns": slack[("setup", "fast")],
+        "hold_slack_slow_ns":  slack[("hold", "slow")],
         "logic_power_uw":   total_power_w(reports / "6_finish.rpt", POWER_CORNER) * 1e6,
         "cell_count":       int(cells),
         "core_area_um2":    metric(final, "finish__design__core__area", final_path),

@@ -895,8 +895,8 @@ def section_logic(lines, logic_power, flow_logs, root):
     text = heading("7. Calibration logic", "=")
     text += paragraph(
         "The calibration logic is simulated as RTL in Icarus and Verilator and taken through the",
-        "OpenROAD flow on sky130_fd_sc_hd, which times setup at its slow corner and hold at its",
-        "fast corner. Its figures are listed below. The logic power is printed by the flow bench",
+        "OpenROAD flow on sky130_fd_sc_hd, which times setup and hold at its slow and its fast",
+        "corner. Its figures are listed below. The logic power is printed by the flow bench",
         "and has no limit.")
     chosen = [line for line in lines if line.source in ("RTL", "routed layout")]
     power_row = {"name": "logic_power_uw", "unit": "uW"}

@@ -142,7 +142,8 @@ def input_resonance_hz(network, coupling_f, span=BAND_HZ, z0=50.0):
 # Tables written by wrdata with wr_vecnames and wr_singlescale
 # ------------------------------------------------------------------
 
-def read_table(path, columns):
+def read_matrix(path):
+    """The header's names and the data rows as one array."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such data file")
@@ -150,9 +151,6 @@ def read_table(path, columns):
     if not lines:
         raise MeasurementError(f"{path}: empty data file")
     header = lines[0].split()
-    missing = [name for name in columns if name not in header]
-    if missing:
-        raise MeasurementError(f"{path}: header lacks {', '.join(missing)}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -169,6 +167,14 @@ def read_table(path, columns):
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise MeasurementError(f"{path}: values are not all finite")
+    return header, table
+
+
+def read_table(path, columns):
+    header, table = read_matrix(path)
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise MeasurementError(f"{path}: header lacks {', '.join(missing)}")
     return {name: table[:, header.index(name)] for name in columns}
 
 

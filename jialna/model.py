@@ -22,6 +22,11 @@ CODES = 32
 FORMAT = "jialna model parameters 1"
 
 
+def two_poles(frequency, pole1_hz, pole2_hz):
+    """Denominator of a response with two real poles."""
+    return (1 + 1j * frequency / pole1_hz) * (1 + 1j * frequency / pole2_hz)
+
+
 class ParameterError(Exception):
     pass
 
@@ -82,7 +87,7 @@ class InputStage:
 
     def gain(self, frequency):
         frequency = np.asarray(frequency, dtype=float)
-        return self.h0 / ((1 + 1j * frequency / self.pole1_hz) * (1 + 1j * frequency / self.pole2_hz))
+        return self.h0 / two_poles(frequency, self.pole1_hz, self.pole2_hz)
 
     @property
     def gm_s(self):
@@ -101,7 +106,7 @@ class GainChain:
     def transfer(self, frequency):
         frequency = np.asarray(frequency, dtype=float)
         highpass = (1j * frequency / self.highpass_hz) / (1 + 1j * frequency / self.highpass_hz)
-        return -self.gain * highpass / ((1 + 1j * frequency / self.pole1_hz) * (1 + 1j * frequency / self.pole2_hz))
+        return -self.gain * highpass / two_poles(frequency, self.pole1_hz, self.pole2_hz)
 
 
 @dataclasses.dataclass

@@ -10,7 +10,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from jialna import model
-from jialna.measure import MeasurementError
+from jialna.measure import MeasurementError, read_matrix
 
 # the block deck's source network for the input stage's noise runs
 BLOCK_F = 1e-9
@@ -22,15 +22,7 @@ FIT_SPAN_HZ = (0.4e9, 3.0e9)
 
 
 def _load(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such data file")
-    try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"{path}: unparsed line ({error})") from error
-    if table.shape[0] < 2 or not np.all(np.isfinite(table)):
-        raise MeasurementError(f"{path}: expected two finite rows or more")
+    _, table = read_matrix(path)
     return path, table
 
 

@@ -107,6 +107,10 @@ are listed below.
      - worst max-delay slack at the slow corner: setup, recovery and the max delay on en (6_corners.rpt)
    * - hold_slack_ns
      - worst min-delay slack at the fast corner: hold and removal (6_corners.rpt)
+   * - setup_slack_fast_ns
+     - the same as setup_slack_ns at the fast corner (6_corners.rpt)
+   * - hold_slack_slow_ns
+     - the same as hold_slack_ns at the slow corner (6_corners.rpt)
    * - logic_power_uw
      - total power at the fast corner from the final report (6_finish.rpt), with the flow's default switching activity
    * - cell_count
@@ -120,7 +124,13 @@ with ``report_checks -path_delay max|min -scenes CORNER -format end`` for
 setup and hold at each corner, and the script takes the worst slack of
 every path group in each section. The lower of the two corners must agree
 with the flow's own worst slack (finish__timing__setup__ws and
-finish__timing__hold__ws) within 0.01 ns, or the run fails. Power is taken
+finish__timing__hold__ws) within 0.01 ns, or the run fails. The
+locked rows flow_setup and flow_hold judge setup at the slow corner and
+hold at the fast one; the design rows flow_setup_fast and flow_hold_slow
+judge the other two pairings, so that a negative slack at either corner
+fails. The first cut printed only the locked pairings, and its setup
+figure, 4.969 ns at the slow corner, was not the worst: the fast corner
+gave 4.834 ns, through the same recovery path. Power is taken
 at the fast corner, the higher supply of the two, where it is the
 higher.
 

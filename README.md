@@ -84,6 +84,12 @@ corner's own R_ref sets, measured in the same run.
 | ff_cold | 10010 (18) | 43.7 ohm | 42.4 ohm | 42.5 ohm | -0.33% |
 | ff_hot | 10100 (20) | 46.2 ohm | 43.8 ohm | 44.7 ohm | -1.98% |
 
+The trimmed Re(Zin) follows R_ref, a res_high_po resistor on the die, so
+over the corners it spans 42.4 to 58.5 ohm against 43.7 to 54.1 ohm before
+trim: the calibration removes the spread of the transistors, temperature
+and mismatch about the corner's own target, not the sheet resistance's
+(datasheet, section 1).
+
 Over the eight mismatch samples at tt the trimmed Re(Zin) has a sigma over
 mean of 0.94% (limit 2%) with codes 10 steps or more from either end, and
 the untrimmed value spreads 46.4 to 48.6 ohm. The gain over eight seeds at
@@ -115,8 +121,9 @@ ff_hot, both listed in signoff/pending. The calibration logic passes its
 testbench in Icarus and Verilator and its reset test with no unknown
 output (doc/notes/logic.rst). Routed by the kit's OpenROAD flow on
 sky130_fd_sc_hd, it has no violation, 4.97 ns of setup slack at the slow
-corner and 0.17 ns of hold slack at the fast corner with a 5% derate, and
-draws 69.7 uW at the fast corner (doc/notes/flow.rst). The datasheet,
+corner and 0.17 ns of hold slack at the fast corner with a 5% derate
+(4.83 ns of setup slack at the fast corner and 0.66 ns of hold slack at
+the slow one, rows flow_setup_fast and flow_hold_slow), and draws 69.7 uW at the fast corner (doc/notes/flow.rst). The datasheet,
 doc/datasheet.rst, lists every row at every corner with its source.
 
 ## 3 Use
