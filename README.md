@@ -85,8 +85,8 @@ corner's own R_ref sets, measured in the same run.
 | ff_hot | 10100 (20) | 46.2 ohm | 43.8 ohm | 44.7 ohm | -1.98% |
 
 The trimmed Re(Zin) follows R_ref, a res_high_po resistor on the die, so
-over the corners it spans 42.4 to 58.5 ohm against 43.7 to 54.1 ohm before
-trim: the calibration removes the spread of the transistors, temperature
+over the corners of the same run it spans 42.4 to 58.5 ohm against 43.7 to
+54.1 ohm before trim (startup bench, extracted core): the calibration removes the spread of the transistors, temperature
 and mismatch about the corner's own target, not the sheet resistance's
 (datasheet, section 1).
 
@@ -110,20 +110,22 @@ doc/notes/active_inductor.rst, section 6. Rows missed,
 each with its best figure, are in signoff/pending. The crossings of the
 ranges in doc/notes/crossings.rst were run before the core was drawn.
 
-The model (doc/notes/model.rst), fitted to block runs at each corner,
-agrees with the transistor path on the extracted core within 0.19 dB on
-S21 at 1.6 GHz at the five corners (row model_agreement, limit 1 dB). Its
-calibration yield over 200 fixed seeds (`make model SEEDS=200`,
-doc/model/yield.rst) holds Re(Zin) within 40 to 62 ohm, S21, S11, NF and
+In the same run, the model (doc/notes/model.rst), fitted to block runs at
+each corner, agrees with the transistor path on the extracted core within
+0.19 dB on S21 at 1.6 GHz at the five corners (row model_agreement, limit
+1 dB). Its calibration yield over 200 fixed seeds, a model figure of
+`make model SEEDS=200` (doc/model/yield.rst), holds Re(Zin) within 40 to 62 ohm, S21, S11, NF and
 the code margin in every seed at every corner, and misses the centring
 row's 3% in 12% of the seeds at ss_cold and in under 2% at ff_cold and
 ff_hot, both listed in signoff/pending. The calibration logic passes its
 testbench in Icarus and Verilator and its reset test with no unknown
-output (doc/notes/logic.rst). Routed by the kit's OpenROAD flow on
-sky130_fd_sc_hd, it has no violation, 4.97 ns of setup slack at the slow
-corner and 0.17 ns of hold slack at the fast corner with a 5% derate
-(4.83 ns of setup slack at the fast corner and 0.66 ns of hold slack at
-the slow one, rows flow_setup_fast and flow_hold_slow), and draws 69.7 uW at the fast corner (doc/notes/flow.rst). The datasheet,
+output (doc/notes/logic.rst), as RTL in the same run. Routed by the kit's
+OpenROAD flow on sky130_fd_sc_hd (the routed layout of the run's flow
+bench), it has no violation, 4.97 ns of setup slack at the slow corner and
+0.17 ns of hold slack at the fast corner with a 5% derate (4.83 ns of setup
+slack at the fast corner and 0.66 ns of hold slack at the slow one, rows
+flow_setup_fast and flow_hold_slow), and draws 69.7 uW at the fast corner
+(doc/notes/flow.rst). The datasheet,
 doc/datasheet.rst, lists every row at every corner with its source.
 
 ## 3 Use
