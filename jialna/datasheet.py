@@ -197,9 +197,9 @@ def source_of(figure, config, root):
 # Run
 # ------------------------------------------------------------------
 
-def read_report(path):
+def read_report(path, maker):
     if not path.is_file():
-        raise InputError(f"{path}: no such sign-off report")
+        raise InputError(f"{path}: no such sign-off report; `{maker}` writes it")
     try:
         report = json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
@@ -931,9 +931,9 @@ def generate(arguments, command):
 
     config = load_config(arguments.config, root)
     core_config = load_config(arguments.core_config, root)
-    report = read_report(run / "report.json")
+    report = read_report(run / "report.json", f"signoff run {arguments.config}")
     values = read_values(run / "spec" / "values.csv")
-    core_report = read_report(core_run / "report.json")
+    core_report = read_report(core_run / "report.json", f"signoff run {arguments.core_config}")
     core_values = read_values(core_run / "spec" / "values.csv")
     pending_path = root / arguments.pending
     pending = read_pending(pending_path)
