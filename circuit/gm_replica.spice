@@ -175,7 +175,7 @@ xmx2  vss   test  t2    vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=1  ad=
 * ------------------------------------------------------------------
 * reference
 * ------------------------------------------------------------------
-* R_ref, four 201.5 ohm units in parallel, 50.4 ohm
+* R_ref, four 206 ohm units in parallel, 51.5 ohm at tt
 xrr1  vref  vss   vss   sky130_fd_pr__res_high_po w=8  l=3.79
 xrr2  vref  vss   vss   sky130_fd_pr__res_high_po w=8  l=3.79
 xrr3  vref  vss   vss   sky130_fd_pr__res_high_po w=8  l=3.79

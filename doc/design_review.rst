@@ -284,3 +284,137 @@ S2 of section 2 are closed by the fixes of R11 and R14 below.
      - The comparator bench takes the step and LSB of a real gm_replica in
        the same run, at that corner.
      - rows comparator_positive, comparator_negative
+
+4. Review of the drawn design
+=============================
+
+The drawn design was reviewed from its circuits, benches, configurations,
+pending list and notes, from the outputs of a clean-clone CI run and from
+three operating points on the extracted core. The table keeps each finding
+with the fix and the row or run that covers it, or the item of
+signoff/pending that holds it while it is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - Over the eight seeds of the gain row, the trimmed Re(Zin)'s sigma
+       over mean is 2.08% at ss_cold against 0.94% at tt, and four of
+       eight seeds miss the 3% centring band, while rin_sigma runs at tt
+       alone and rin_centring at the nominal corners alone.
+     - high
+     - Open. The replica must follow the main stage at ss_cold, and both
+       rows must run over the seeds at tt, ss_cold and ss_hot.
+     - signoff/pending: rin_calibration_slow
+   * - R27
+     - NF is 6.459 dB at ss_hot and 2.4 GHz on the extracted core against
+       6.5 dB, so any later change flips the row.
+     - high
+     - Open. A design row of 6.2 dB at every corner on the extracted core,
+       reached with R_D, the input resonance's place and booster current
+       within the power left.
+     - signoff/pending: nf_design
+   * - R28
+     - The iip3 bench drove one compressed level at code 10000.
+     - medium
+     - The iip3 bench calibrates first and sweeps the two-tone level at the
+       calibrated code. The intercept is taken from lines fitted where the
+       fundamental rises 1:1 and the third-order product 3:1, and both
+       slopes are printed, at rf_out and at the gain stage's output.
+     - iip3 (stretch row) with its slopes; tests/test_iip3.py
+   * - R29
+     - The S-parameter sweep of 40 points a decade judged the band from
+       0.841 to 2.371 GHz, so S21 at 2.4 GHz read 0.07 to 0.13 dB high.
+     - medium
+     - The sparam bench sweeps the band on a linear grid that holds
+       0.8, 1.6 and 2.4 GHz, beside the decade sweep for K and delta.
+     - rows s21, s11, rin (sparam figures)
+   * - R30
+     - The drawn inductor turns capacitive inside the band on its own
+       extraction, while its rows judge the schematic.
+     - medium
+     - Open. Less plate capacitance at the port, judged on the drawn cell's
+       own extraction.
+     - signoff/pending: drawn_ai_inductive
+   * - R31
+     - The inductor's cascode keeps 0.07 V of V_DS above V_DSAT at ff_hot
+       and its follower sink 0.095 V, with no row on them.
+     - medium
+     - Open. A headroom row of 0.1 V on xm1, xm3, xmpl and xms at codes 0
+       and 31 at every corner.
+     - signoff/pending: ai_headroom
+   * - R32
+     - The crossings were run before the core was drawn.
+     - medium
+     - Every block's shortest bench and the sparam bench were run again at
+       the crossings on the design as it stands. Each miss is listed.
+     - doc/notes/crossings.rst; signoff/pending: crossing rows
+   * - R33
+     - One of make model's comparator samples saw the replica's step for
+       one code fall from 73 to 12.5 uV and decided wrongly.
+     - low
+     - See doc/notes/comparator.rst, section 3.
+     - comparator samples of make model
+   * - R34
+     - signoff's table marks every whole-amplifier row "on the schematic",
+       while lna_core is simulated from its extraction.
+     - low (tool)
+     - A pending row whose reason starts with 'tool:'. The make sim and
+       make cal summaries read the run's netlists and name the core's
+       source, and the datasheet's Source column stands in.
+     - signoff/pending: signoff_source_label; tests/test_report.py
+
+5. Review of the second band setting
+====================================
+
+The second band setting and the design margins were reviewed with the
+circuits as built, from a switch measured at ss, 85 C and 1.62 V and a
+schematic run of the input stage with its inductor and a 450 fF bank on
+node y. The band setting is not built yet, so its findings stand open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R35
+     - Off, a 34 um bank switch puts 29 to 37 fF on node y and moved band
+       0's input resonance at tt from 1.065 to 0.943 GHz (schematic, code
+       10000), which would put it near 0.72 GHz at ss_hot on the extracted
+       core.
+     - high
+     - Open. A bank of about 300 fF with a 23 um switch, and band 0's
+       inductance taken back with a larger g_m1 or less of node y's own
+       capacitance.
+     - signoff/pending: band1
+   * - R36
+     - Re(Zin) at one code differs by 2.8% between the two bands' centres,
+       and a larger R_D roughly doubles the difference.
+     - medium
+     - Open. A band leg on the replica's drain resistor and a
+       recalibration after a band change, shown by a mode-change bench.
+     - signoff/pending: band1
+   * - R37
+     - R_D at 900 ohm alone brings NF at ss_hot to about 6.22 dB, and a
+       third more booster current takes power at tt to 25.8 mW.
+     - medium
+     - Open. R_D first, then the input resonance's place, and booster
+       current only within 25 mW.
+     - signoff/pending: nf_design
+   * - R38
+     - 29 startup runs of about 8 minutes each filled CI's 30 minutes.
+     - medium
+     - The startup bench steps coarsely while no tone is applied and keeps
+       its windows to what its figures need.
+     - CI's printed wall time; the startup bench's run time in
+       doc/notes/benches.rst

@@ -36,37 +36,10 @@ i_gain, i_buf      fixed 20 uA PMOS currents out
 vdd, vss           supply
 =================  ==========================================================
 
-2. Performance
-==============
-
-The figures below are schematic, from ``signoff sim signoff/jialna.toml bias_dac --corner
-CORNER`` at each corner on bench/bias_dac.sp, which sweeps all 32 codes with
-a diode-connected nfet_01v8 (w=4, l=1) on every output. The code lines are
-driven by sky130_fd_sc_hd__buf_2 cells on their own supply. Currents are those of ``i_cg``, the
-supply current excludes the reference, and the settling time is that of the
-01111 to 10000 step to 0.06 uA (0.1 LSB).
-
-====================  =======  =======  =======  =======  =======  =====
-Figure                tt       ss_cold  ss_hot   ff_cold  ff_hot   unit
-====================  =======  =======  =======  =======  =======  =====
-current at code 0     10.89    10.54    10.81    10.95    11.10    uA
-current at code 16    20.39    19.74    20.24    20.50    20.79    uA
-current at code 31    29.30    28.36    29.08    29.47    29.89    uA
-least step            0.593    0.572    0.587    0.584    0.596    uA
-greatest step         0.594    0.584    0.597    0.601    0.609    uA
-i_gain, i_buf         19.82    19.21    19.67    19.93    20.19    uA
-supply current        147.4    142.8    146.3    148.2    150.5    uA
-settling time         2.32     3.31     3.18     2.17     2.18     ns
-====================  =======  =======  =======  =======  =======  =====
-
-At the nominal corners the three coded outputs are equal to within 1e-9 %.
-Over 8 fixed-seed mismatch samples at tt the greatest spread between them,
-over all codes, is 0.27 to 0.75%, and the least step is 0.556 uA.
-
-3. Design notes
+2. Design notes
 ===============
 
-3.1 Output matching
+2.1 Output matching
 -------------------
 
 With 4 um unit fingers the spread between the three coded outputs reached
@@ -75,7 +48,7 @@ Doubling the length to 8 um halved the spread to 1.04%. A longer unit would
 cut it further but raises the gate capacitance on the PMOS diode and the
 source voltage at low supply.
 
-3.2 Break-before-make steering
+2.2 Break-before-make steering
 ------------------------------
 
 With one minimum inverter per bit, a rising code bit turned its dump switch
@@ -86,7 +59,7 @@ that took 15 ns to fall below 0.1 LSB. Both switch gates are now driven by
 inverters with a weak PMOS, so every switch closes before its partner opens,
 and the step settles within 3.4 ns at every corner.
 
-3.3 Operating point of the settling run
+2.3 Operating point of the settling run
 ---------------------------------------
 
 The code sweep alters the DC values of the code sources, and the operating

@@ -115,20 +115,10 @@ the hd buffers are supplied by signoff.
 Any deck that contains the comparator must set ``.option reltol=1e-4``
 (section 6.5).
 
-5 Results
-=========
-
-The comparator's figures are in doc/notes/comparator.rst. cal_smoke runs the
-logic with the real preamplifier and latch, fed by behavioural replica and
-reference steps of 5 mV with 1.4% a code from 50 ohm. The logic testbench
-(``make -C logic test``) checks every target code, the timing of track,
-sample, test and strobe in every bit, and the outputs after reset, abort and
-done. The figures of the whole loop are in the README's results.
-
-6 Design notes
+5 Design notes
 ==============
 
-6.1 Test step during sampling
+5.1 Test step during sampling
 -----------------------------
 
 With sample falling on the same clock edge as test rising, part of both steps
@@ -138,7 +128,7 @@ differed by about 1% of the 8.6 mV step, and a -0.5 LSB difference was
 decided as positive. sample is now registered on the falling clock edge, so
 the switches are open half a cycle before the test current starts.
 
-6.2 Latch memory
+5.2 Latch memory
 ----------------
 
 With the latch nodes driving the NAND set-reset latch directly, three
@@ -146,7 +136,7 @@ decisions of -0.5, +0.5 and -0.5 LSB all came out 1. A NAND input loads its
 node with a gate capacitance that depends on the stored state. Two inverters
 now sit between each latch node and its NAND input.
 
-6.3 Track switch too slow at ss_cold
+5.3 Track switch too slow at ss_cold
 ------------------------------------
 
 With a minimum-size track switch the search ended three codes low at
@@ -157,7 +147,7 @@ bias was left from the previous code. The input_stage bench could not show
 it, since it starts from an operating point. The switch is now 4 um NMOS
 and 8 um PMOS, and the search ends within 0.5% of its target at ss_cold.
 
-6.4 Strobe 25 ns after the test current
+5.4 Strobe 25 ns after the test current
 ---------------------------------------
 
 With four cycles a bit, the track phase left the test current only 25 ns
@@ -166,7 +156,7 @@ the step by then, and the noise estimate rose to 0.36 LSB. A fifth cycle a
 bit restores a whole cycle of settling, and the start phase was cut from six
 to four cycles, so done still rises at about 1.8 us.
 
-6.5 Solver tolerance
+5.5 Solver tolerance
 --------------------
 
 The latch resolves about 1 mV, which is below the default reltol on nodes
@@ -175,7 +165,7 @@ reltol=1e-4 the decisions are the
 same from 20 ps to 1 ns steps, so every deck that contains the comparator
 sets it.
 
-7 Open points
+6 Open points
 =============
 
 The following have not been run or are not yet covered:

@@ -79,62 +79,10 @@ the 18.1 uV, and the stage 1 pair gives most of the rest. The latch, after a
 gain of more than 800 at the strobe, and the stage 3 capacitors, after the
 gain of the first two stages, are left out.
 
-3. Performance
-==============
-
-The figures below are schematic, from the run ``signoff run
-signoff/jialna.toml`` of 2026-12-24 on bench/comparator.sp. The bench first
-runs two real replicas, each with its own gm_bias, DAC and main stage, at
-codes 16 and 17, and takes from them the step of ``vrep`` at code 16 and the
-LSB, the change of the difference between the ``vrep`` and ``vref`` steps
-for one code. It then sets those as the drive's step and LSB (alterparam and
-reset) and drives them from 50 ohm sources, with 2 pF on ``vrep`` and
-0.2 pF on ``vref``, ``vrep`` idle at the replica's own level and ``vref`` at
-0 V. It decides -0.5, +0.5 and -0.5 LSB, with sample high for 50 ns half a
-cycle before the test current, the test current on for two cycles and the
-strobe in the last, as in jialna_cal. The idle level of ``vrep`` moves by
-20 mV before the second decision and back before the third, more than the
-eight-code trial step of the second bit.
-
-==================================  ======  =======  ======  =======  ======  =====
-Figure                              tt      ss_cold  ss_hot  ff_cold  ff_hot  unit
-==================================  ======  =======  ======  =======  ======  =====
-replica step, code 16               4.00    2.65     4.22    3.74     5.79    mV
-one LSB of the step difference      73.0    57.9     85.4    53.8     75.8    uV
-decides +0.5 LSB                    1       1        1       1        1
-decides -0.5 LSB, before and after  1       1        1       1        1
-decision noise (estimate)           15.45   12.80    17.47   13.53    18.07   uV
-decision noise (estimate)           0.212   0.221    0.205   0.251    0.238   LSB
-of which amplifying phase           6.74    5.87     8.25    5.68     7.59    uV
-of which stored error               13.90   11.38    15.40   12.28    16.40   uV
-error after a 20 mV idle change     0.80    1.91     0.53    1.24     0.50    uV
-gain at 100 kHz                     1991    2017     1256    2905     1780
-gain at the strobe                  1590    1433     858     2580     1571
-stage 1 gain                        13.7    13.8     11.7    15.7     13.2
-decision time after strobe          1.03    1.33     1.54    0.71     0.87    ns
-supply current, enabled             3679    2697     2698    5033     4865    uA
-supply current, disabled            1.5     0.02     3.7     0.43     346     nA
-store opens after en                99      113      133     72       83      ns
-==================================  ======  =======  ======  =======  ======  =====
-
-The stored offset, the output difference before the first test step
-referred to the input, was 0.4 to 1.1 uV at the five corners with the fixed
-5 mV drive, and comes from the unequal node capacitances. Over 8 fixed-seed mismatch samples
-(``signoff sim signoff/jialna.toml comparator --corner tt,ss_hot --samples 8``,
-run with a fixed 5 mV step and 60 uV LSB before the bench took them from the
-replica) every decision is correct, the stored offset is -1.1 to 2.4 uV at tt and -2.4
-to 2.8 uV at ss_hot, and the noise estimate is 15.3 to 15.5 uV at tt and
-17.2 to 17.7 uV at ss_hot.
-
-``signoff sim signoff/jialna.toml cal_smoke --corner tt,ss_hot,ff_hot``, which
-runs the calibration logic against behavioural 5 mV steps of 1.4% a code,
-finds the target code 21 at all three corners. The whole macro's figures are
-in the README.
-
-4. Design notes
+3. Design notes
 ===============
 
-4.1 Start from vdd
+3.1 Start from vdd
 ------------------
 
 With the switches closed while ``en`` was low, every gate started at vdd,
@@ -145,7 +93,7 @@ every node starts from 0 V, and the switches stay closed for 70 to 135 ns
 after ``en`` rises so that the 65 pF capacitors charge before the first
 sample.
 
-4.2 Off current through the switch wells
+3.2 Off current through the switch wells
 ----------------------------------------
 
 With gate clamps in place of drain clamps, the disabled preamplifier drew
@@ -154,7 +102,7 @@ to vdd, and the well diode conducted into the clamped gate. The header and
 drain clamps of 4.1 remove that path, and the disabled current is now 0.02 to
 346 nA.
 
-4.3 Bandwidth limit inside a storage loop
+3.3 Bandwidth limit inside a storage loop
 -----------------------------------------
 
 A 5.5 pF load on the stage 2 drains, meant to limit the noise bandwidth,
@@ -163,7 +111,7 @@ the 20 mV idle change about 75 uV was left in the stored level at ss_hot and
 the decisions failed. The noise bandwidth is now set by the output filter,
 behind a resistor and outside every storage loop.
 
-4.4 Two stages and the latch offset
+3.4 Two stages and the latch offset
 -----------------------------------
 
 With two stages, 8 mismatch samples at tt left up to 22 uV of stored offset,
@@ -171,7 +119,7 @@ and the latch's own offset (-8.3 to 5.3 mV over the same samples) was
 divided by a gain of only 160. Three of the eight samples decided wrongly.
 A third stage stores stage 2's offset and raises the gain to about 2000.
 
-4.5 Charge injection with unequal inputs
+3.5 Charge injection with unequal inputs
 ----------------------------------------
 
 With a fast ``store`` edge, the switches' channel charge split by the
@@ -183,7 +131,7 @@ mirror of the reference. The stored offset is then at most 1.8 uV with
 10 pF against 0.1 pF at every corner. The bench keeps unequal node
 capacitances for that reason.
 
-5. Open points
+4. Open points
 ==============
 
 - The calibration logic as it stands strobes 25 ns after the test current

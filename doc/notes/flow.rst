@@ -89,104 +89,7 @@ global route) pads sky130_fd_sc_hd__conb_1 by one site on either side,
 because a tie cell beside some cells breaks the kit's npc.2 rule. The
 present netlist holds no tie cell.
 
-4. Figures
-==========
-
-The figures are read from the flow's own reports and metrics after the
-final session, which extracts the routed layout with OpenRCX. The sources
-are listed below.
-
-.. list-table:: Sources of the figures
-   :header-rows: 1
-
-   * - Figure
-     - Source
-   * - route_violations
-     - DRC markers left after detailed routing plus nets that break the antenna rule (metrics of the route stage, 5_2_route.json)
-   * - setup_slack_ns
-     - worst max-delay slack at the slow corner: setup, recovery and the max delay on en (6_corners.rpt)
-   * - hold_slack_ns
-     - worst min-delay slack at the fast corner: hold and removal (6_corners.rpt)
-   * - setup_slack_fast_ns
-     - the same as setup_slack_ns at the fast corner (6_corners.rpt)
-   * - hold_slack_slow_ns
-     - the same as hold_slack_ns at the slow corner (6_corners.rpt)
-   * - logic_power_uw
-     - total power at the fast corner from the final report (6_finish.rpt), with the flow's default switching activity
-   * - cell_count
-     - instances of the routed design less tap cells, filler cells excluded (6_report.json)
-   * - core_area_um2
-     - core area (6_report.json)
-
-The flow's final report gives the worst slack over both corners at once.
-The final-report hook therefore writes 6_corners.rpt in the same session,
-with ``report_checks -path_delay max|min -scenes CORNER -format end`` for
-setup and hold at each corner, and the script takes the worst slack of
-every path group in each section. The lower of the two corners must agree
-with the flow's own worst slack (finish__timing__setup__ws and
-finish__timing__hold__ws) within 0.01 ns, or the run fails. The
-locked rows flow_setup and flow_hold judge setup at the slow corner and
-hold at the fast one; the design rows flow_setup_fast and flow_hold_slow
-judge the other two pairings, so that a negative slack at either corner
-fails. The first cut printed only the locked pairings, and its setup
-figure, 4.969 ns at the slow corner, was not the worst: the fast corner
-gave 4.834 ns, through the same recovery path. Power is taken
-at the fast corner, the higher supply of the two, where it is the
-higher.
-
-The script exits non-zero, with the reason, when the flow fails, a report
-or metric is missing, or a figure cannot be read.
-
-5. Results
-==========
-
-The results below are from the routed layout, made by
-``python3 flow/run.py`` as the flow bench of ``signoff sim``. The same
-figures were printed by the script alone and in a clean clone of the
-project with an empty HOME.
-
-.. list-table:: Routed results
-   :header-rows: 1
-
-   * - Figure
-     - Slow corner
-     - Fast corner
-   * - Violations after detailed routing
-     - 0
-     -
-   * - Worst setup slack, 5% derate
-     - 4.969 ns
-     - 4.834 ns
-   * - Worst hold slack, 5% derate
-     - 0.655 ns
-     - 0.167 ns
-   * - Total power
-     - 48.6 uW
-     - 69.7 uW
-   * - Cells (24 registers)
-     - 146
-     -
-   * - Core area
-     - 4115 um² (die 68.4 x 68.4 um, 38% utilisation)
-     -
-
-The worst setup slack is the recovery of sample's falling-edge register
-from rst_n. The reset is released up to 20 ns after a rising edge and must
-reach that register before the falling edge at 25 ns. The worst
-register and output path is code[4] with 8.16 ns at the slow corner. The
-worst hold slack is the synchroniser's second stage (en_sync[0] to
-en_sync[1]), a direct register to register path, above the 0.10 ns repair
-margin, so timing repair added no hold buffer. The flow's port buffering
-chose sky130_fd_sc_hd__clkdlybuf4s15_1 for the 14 port buffers.
-
-The flow took 70 to 95 s of stage time and 1.5 to 2 minutes of wall time
-on two threads on a shared machine, most of it in global and detailed
-routing.
-
-The flow writes the GDS (6_final.gds), but it is not checked by DRC or LVS
-here, and no equivalence check of the netlist against the RTL is run.
-
-6. Failures
+4. Failures
 ===========
 
 No run of the flow failed. The failures met while its figures were read

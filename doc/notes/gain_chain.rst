@@ -33,40 +33,10 @@ buffer      iref        20 uA bias current in, from bias_dac ``i_buf``
 both        vdd, vss    supply
 ==========  ==========  ==========================================================
 
-2. Performance
-==============
-
-The figures below are schematic, from ``signoff sim signoff/jialna.toml
-gain_chain --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`` on bench/gain_chain.sp
-with the final gain stage (ten 4.2 um fingers, stacked input capacitor, no
-wire-load estimates), a 400 ohm source and 100 fF at the gain stage input.
-Gain is taken from the gain stage input node to the 50 ohm load. The
-whole amplifier's figures on the extracted core are in the note on the
-drawn core.
-
-======================  =======  =======  =======  =======  =======  =======
-Figure                  tt       ss_cold  ss_hot   ff_cold  ff_hot   unit
-======================  =======  =======  =======  =======  =======  =======
-gain at 0.8 GHz         5.29     6.25     4.44     6.03     4.10     dB
-gain at 1.6 GHz         4.92     5.72     3.73     5.91     3.87     dB
-gain at 2.4 GHz         3.96     4.55     2.35     5.28     3.12     dB
-greatest gain           5.31     6.26     4.44     6.10     4.14     dB
-gain stage at 1.6 GHz   9.15     10.03    8.61     9.68     8.08     dB
-input capacitance       66.6     66.2     65.0     68.1     67.2     fF
-gain stage current      2.09     1.87     1.97     2.19     2.23     mA
-buffer current          4.84     4.71     4.70     4.89     4.95     mA
-output DC level         0.55     0.32     0.31     0.80     0.81     V
-======================  =======  =======  =======  =======  =======  =======
-
-The greatest gain over 10 MHz to 10 GHz lies between 0.75 and 1 GHz at every
-corner, where the high-pass of the 10 pF output coupling into 50 ohm (318 MHz)
-meets the roll-off of the stages. It exceeds the gain at 0.8 GHz by at most
-0.07 dB, so the chain shows no peaking.
-
-3. Design notes
+2. Design notes
 ===============
 
-3.1 Follower loss
+2.1 Follower loss
 -----------------
 
 A regular-threshold follower at 3.7 mA with a 0.15 um sink lost 5.1 dB into
@@ -75,7 +45,7 @@ The follower was changed to nfet_01v8_lvt and the sink to 0.5 um at 5 mA,
 which brought the loss to about 4 dB at 1.6 GHz. The remaining gap to 3.5 dB
 is body effect, which a p-substrate follower cannot avoid.
 
-3.2 Input capacitance
+2.2 Input capacitance
 ---------------------
 
 Without a cascode the amplifier showed 100 fF at its input, mostly Miller
@@ -84,14 +54,14 @@ it to 79.5 fF including the wire load estimate. The stage then runs at 1.8 mA
 rather than 2.5 mA, and the load was raised to 270 ohm to keep about 0.5 V of
 drop.
 
-3.3 Bandwidth at ss_hot
+2.3 Bandwidth at ss_hot
 -----------------------
 
 With a 300 um follower the gain stage output carried too much capacitance and
 the chain lost gain at 2.4 GHz at ss_hot (-0.2 dB). A 200 um follower restores
 +0.3 dB there at the cost of 0.3 dB of buffer loss at tt.
 
-3.4 Bias ratio across corners
+2.4 Bias ratio across corners
 -----------------------------
 
 The one-finger diode and the 100-finger amplifier share a finger width, but
@@ -102,14 +72,14 @@ ff_cold. The stage current moves from 1.39 to 2.05 mA over the corners and the
 gain stage keeps at least 7.1 dB at 1.6 GHz. Repeated single-finger instances
 of the amplifier would make the ratio exact and are left open.
 
-3.5 Comments on capacitor lines
+2.5 Comments on capacitor lines
 -------------------------------
 
 ngspice reads a ``*`` after the value of a capacitor as a parameter and stops.
 The wire load estimate comment is therefore placed on the line above each
 capacitor.
 
-3.6 Gain lost to the bias diode's mismatch
+2.6 Gain lost to the bias diode's mismatch
 ------------------------------------------
 
 The first stage was biased from one 0.42 um finger at 20 uA, copied a

@@ -41,8 +41,8 @@ stacked coupling capacitors that face the substrate.
 =========
 
 The active inductor, its layout and the schematic changes that the drawing
-needed are in the active inductor's note, section 6. The input stage's are in
-the input stage's note, section 7.
+needed are in the active inductor's note, section 2. The input stage's are in
+the input stage's note, section 6.
 
 The gain stage is 82 x 29.2 um. Its 1 pF coupling capacitor sits at the
 left, two MIMs stacked with the gate on the shared met4 plate and the
@@ -72,37 +72,14 @@ stage's mirror diode jumper one strip, onto a source strip, and LVS catches it.
 The block benches (active_inductor, input_stage, gain_chain, comparator)
 still simulate the three schematics. The input stage's bench carries the
 drawn wiring that moves Re(Yin) at 1.6 GHz as a few capacitors taken from
-the extraction (the input stage's note, section 7.5). The replica bench
+the extraction (the input stage's note, section 5.6). The replica bench
 (bench/replica.sp) repeats the replica error of the input stage's bench
 on the extracted core and prints it without a row.
 
-4. Results
-==========
-
-The drawn core is 29,159 um² with its bias stubs and holds 1632 fF of
-wiring by Magic's extraction. ``signoff run signoff/lna_core.toml`` ended
-SIGNOFF PASS: DRC clean in both decks, LVS matched, the core bench's gain
-at 1.6 GHz 26.4 to 29.3 dB over the five corners (extracted core, limit
-10 dB), and the planted fault caught by LVS. The whole amplifier's figures
-on the extracted core, from ``signoff run signoff/jialna.toml``, are listed
-below with the schematic figures of the run before the core was drawn.
-
-=====================================  =============  =============  =====
-Row, worst over the five corners       Schematic      Extracted      Limit
-=====================================  =============  =============  =====
-S21, 0.8 to 2.4 GHz                    19.5 dB        19.5 dB        10
-S11, 0.8 to 2.4 GHz                    -14.1 dB       -12.6 dB       -7
-NF, 0.8 to 2.4 GHz                     6.30 dB        6.46 dB        6.5
-Re(Zin) after trim                     43.1, 59.4     42.4, 58.5     40, 62
-centring error                         -0.65, +1.37%  -2.16, -0.33%  3%
-input resonance                        0.83 GHz       0.81 GHz       0.8
-sigma/mean of Re(Zin), 8 seeds at tt   0.75%          0.94%          2%
-=====================================  =============  =============  =====
-
-5. Design failures
+4. Design failures
 ==================
 
-5.1 Coupling capacitors' bottom plates
+4.1 Coupling capacitors' bottom plates
 --------------------------------------
 
 The first drawing put each coupling capacitor's met3 bottom plate on the
@@ -118,7 +95,7 @@ netlist with every wiring capacitor of the core removed gave 6.07 dB at
 ss_hot; the wiring at the input, at the CG's drain and inside the input
 stage each cost 0.1 to 0.2 dB of it.
 
-5.2 Coupling from the CG's source to its drain
+4.2 Coupling from the CG's source to its drain
 ----------------------------------------------
 
 The CG's drain strips ran in metal1 beside its source strips over the
@@ -128,7 +105,7 @@ cannot follow. The drain strips are now metal1 only where they meet the
 out track, li carrying the current along the finger, and the in and out
 tracks have the booster drain's track between them: 4.9 fF.
 
-5.3 Multi-finger lines and the kit's corners
+4.3 Multi-finger lines and the kit's corners
 --------------------------------------------
 
 On the extracted core the replica error against Re(Yin) spread from -3.5%

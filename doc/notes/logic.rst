@@ -91,43 +91,15 @@ rising strobe, and then holds a random decision drawn with the fixed seed
 20261. The logic must therefore register cmp only once the latch has
 resolved.
 
-3 Results
-=========
-
-The table below gives the figures of the commands that were run on the
-logic as it stands, with Icarus Verilog 13.0 and Verilator 5.046.
-
-=======================================================  =========================
-Command                                                  Result
-=======================================================  =========================
-``make -s -C logic figures``                             icarus_failures = 0,
-                                                         verilator_failures = 0,
-                                                         reset_unknown_outputs = 0
-``make -C logic test``                                   passes
-``signoff sim signoff/jialna.toml logic --corner tt``    logic_icarus,
-                                                         logic_verilator and
-                                                         logic_reset met
-=======================================================  =========================
-
-The self-checking testbench checks 182 trial code steps and ends at 86 us
-in both simulators. The reset testbench reads 319 clock edges. The
-Verilator build takes about 6 s with C++ at -O1 on two jobs.
-
-The figures target exits non-zero when a testbench cannot be built or run,
-when a run prints no count or more than one, or when a run exits non-zero
-with a count of zero. A missing verilator or vvp therefore fails the
-bench. ``make test`` fails, in addition, on any non-zero count and prints
-the FAIL or UNKNOWN lines of the log.
-
-4 Planted fault
+3 Planted fault
 ===============
 
 tests/faults/logic_done_reset.patch removes done from the reset branch of
 the sequencer, as if it had been left out when the register was added.
 done then powers up unknown and stays unknown through reset and after
 reset is released, until the next rising edge of en. Applied to a copy of
-the project, it gives the figures below, and the row logic_reset catches
-it.
+the project by the faults check of ``signoff run signoff/jialna.toml``, it
+gives the figures below (RTL), and the row logic_reset catches it.
 
 =======================  =============  ==========
 Figure                   Without patch  With patch
@@ -141,10 +113,10 @@ Verilator cannot show the fault, since its registers start at zero. The
 self-checking testbench in Icarus sees done unknown at its two checks of
 the outputs during reset and just after it.
 
-5 Failures met
+4 Failures met
 ==============
 
-5.1 Verilator run without end
+4.1 Verilator run without end
 -----------------------------
 
 The self-checking testbench waited for done in a named fork of two

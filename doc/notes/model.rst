@@ -78,32 +78,13 @@ without draws, simulates the whole path on transistors at that code
 3. Agreement with the transistors
 =================================
 
-The model bench's figures at the five corners are listed below, from
-``make model SEEDS=200`` (its first step, ``signoff sim
-signoff/jialna.toml model comparator --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
---samples 0``). Model figures are the model's; transistor figures are the
-whole path with the extracted core at the same code.
-
-=======  ====  =========  =========  =========  ===========  ===========  =========  =========  =====
-Corner   Code  S21 model  S21 tran.  S21 error  Re(Zin)      Re(Zin)      NF model   NF tran.   Fit
-               (dB)       (dB)       (dB)       model (ohm)  tran. (ohm)  max (dB)   max (dB)   error
-=======  ====  =========  =========  =========  ===========  ===========  =========  =========  =====
-tt       13    23.99      23.84      0.15       50.99        50.10        5.41       5.32       2.0%
-ss_cold  11    24.83      24.65      0.19       56.83        55.48        4.53       4.54       2.0%
-ss_hot   12    22.99      22.84      0.15       58.92        57.25        6.37       6.41       2.0%
-ff_cold  18    24.63      24.52      0.11       42.88        42.23        5.32       5.06       1.7%
-ff_hot   20    22.70      22.57      0.13       44.57        43.71        6.33       6.15       1.3%
-=======  ====  =========  =========  =========  ===========  ===========  =========  =========  =====
-
-S21 agrees within 0.19 dB against the 1 dB limit. The fit error is the
-largest relative error of any block's fit over 0.4 to 3 GHz, set by the
-inductor. Re(Zin) reads 1.5 to 2.9% above the extracted core, because the
-blocks are schematics. About a third of it is the capacitance that the
-drawn inductor adds at its port (33 fF moves the model's Re(Zin) by 0.5
-to 0.7%), and the rest is the other wiring of the extraction. The codes of
-the model's search are those of the transistor calibration at tt, ff_cold
-and ff_hot, and one apart at ss_cold (11 against 12) and ss_hot (12
-against 11).
+The model bench compares the model's S21 at 1.6 GHz with the whole path on
+the extracted core at the same code, at every corner (row
+model_agreement). The model's blocks are schematics, so its Re(Zin) reads
+1.5 to 2.9% above the extracted core at the same code (``make model
+SEEDS=200``, model bench). About a third of that is the capacitance that
+the drawn inductor adds at its port, and the rest is the other wiring of
+the extraction. The figures at each corner are in the datasheet.
 
 4. Calibration yield
 ====================
@@ -117,20 +98,16 @@ doc/model/yield.rst and doc/figures/model_yield_rin.png. Its draws use:
 - the replica's error against the main stage, from the mismatch runs'
   sigmas of the sink (weighted by the slope of ln G against ln I that the
   model's codes give), the CG, the booster and R_L (weighted by
-  A/(1+A)), the test sources and R_ref, 0.82 to 0.87% over the corners;
+  A/(1+A)), the test sources and R_ref;
 - the comparator's residual offset, the preamp's output after storage
-  referred to its input (sigma 1.31 uV) with the latch's offset (sigma
-  4.22 mV) divided by the preamp's gain at the strobe of each corner;
+  referred to its input, with the latch's offset divided by the preamp's
+  gain at the strobe of each corner;
 - the decision noise, the comparator bench's .noise estimate at each
-  corner (12.8 to 18.1 uV).
+  corner.
 
-In the last sweep, Re(Zin) held 40 to 62 ohm, S21 10 dB, S11 -7 dB, NF
-6.5 dB and the code margin 2 in all 200 seeds at every corner. The
-centring row's 3% was met in 88.0% of the seeds at ss_cold (worst
-+3.35%), 99.5% at ff_cold and 98.5% at ff_hot. The search without draws
-centres at +1.15% at ss_cold where the transistor startup bench gives
--2.16%, which is the model's Re(Zin) offset of section 3 plus one code.
-The full tables are in doc/model/yield.rst.
+The results are in doc/model/yield.rst. Because the model's Re(Zin) sits
+above the extracted core's, its search without draws centres above the
+transistor startup bench at ss_cold.
 
 5. Design failures and findings
 ===============================

@@ -138,26 +138,46 @@ PDK_ROOT, and `signoff`, the sign-off command of this workplace. `signoff` judge
 specification's limits. Its last line is the verdict, and only
 SIGNOFF PASS is signed off.
 
-Set-up and the main job:
+Set-up and the main job, on a fresh clone:
 
 ```
 python3 -m pip install -r requirements.txt
 make sim CORNER=ss VDD=1.62 TEMP=-40
 ```
 
-Both end with one line, for example
+`make sim` builds the logic and draws the core itself, calibrates the
+whole amplifier on Magic's extraction of the core and runs .sp and .noise
+at the chosen code and at code 10000. It ends with one line, for example
 
 ```
-startup ff_cold temp=85.0: code 10100 (20), Re(Zin) at 1.6 GHz 46.2 ohm before trim (code 10000), 43.8 ohm after
+sim ss_cold, 1.62 V, -40 C, extracted core: code 01100 (12), Re(Zin) at 1.6 GHz from S11 (sparam bench) 50.6 ohm before trim (code 10000), 54.4 ohm after; S21 21.8 dB, S11 -13.7 dB and NF 4.51 dB at their worst over 0.8 to 2.4 GHz; K at least 4.84e+03
 ```
 
-CORNER picks the limits' corner of that process (ss_cold, ff_cold or tt),
-and VDD and TEMP move its conditions. `signoff sim` judges every row of the
-bench at that condition and prints a miss where a row does not apply there:
-the power row holds at tt only, so at ff with 85 C it prints "power,
-missed" and `signoff sim` itself exits 1. The make targets exit non-zero
-only when the simulation failed, which is when the summary line cannot be
-printed.
+`make cal CORNER=ff TEMP=85` runs the start-up transient with the logic
+and ends with the same kind of line, whose Re(Zin) comes from a 1.6 GHz
+tone on the startup bench. CORNER takes a process letter (tt, ss or ff) or
+one of the five named corners of the limits (tt, ss_cold, ss_hot, ff_cold,
+ff_hot). A letter picks the named corner of that process nearest TEMP (the
+cold one without TEMP), and VDD and TEMP then move its conditions. The
+summary line names the corner, supply and temperature that ran and whether
+the core was extracted. A CORNER that is not one of these, a VDD outside
+1.62 to 1.98 V, a TEMP outside -40 to 85 C, or a SEEDS or JOBS of `make
+model` that is not a positive whole number stops make with one line before
+anything is built or simulated, for example
+
+```
+Makefile:33: *** VDD=3 is outside the specification's range of 1.62 to 1.98 V.  Stop.
+```
+
+`signoff sim` judges every row of the bench at that condition and prints a
+miss where a row does not apply there: the power row holds at tt only, so
+at ff_hot it prints "power, missed" and `signoff sim` itself exits 1. The
+make targets exit non-zero only when the simulation failed, which is when
+the summary line cannot be printed. signoff's own row lines read "on the
+schematic" for every row of this configuration, also where the core ran
+from its extraction (listed in signoff/pending as a fault of the tool), so
+the summary line and the datasheet's Source column give the source.
+`make help` lists the targets.
 
 Tests:
 
@@ -169,8 +189,9 @@ The table below lists the make targets.
 
 | Target | Runs |
 |---|---|
-| `make sim CORNER=ss VDD=1.62 TEMP=-40` | the whole amplifier at transistor level, one run with no mismatch samples: calibration, then S-parameters, .noise and Rollett K at the chosen code and at code 10000 |
-| `make cal CORNER=ff TEMP=85` | the start-up transient with the logic, one run with no mismatch samples |
+| `make sim CORNER=ss VDD=1.62 TEMP=-40` | the whole amplifier at transistor level on the extracted core, one run with no mismatch samples: calibration, then S-parameters, .noise and Rollett K at the chosen code and at code 10000 |
+| `make cal CORNER=ff TEMP=85` | the start-up transient with the logic on the extracted core, one run with no mismatch samples |
+| `make help` | lists the targets |
 | `make iip3` | the two-tone test at typical |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (doc/notes/crossings.rst), outside CI |
 | `make test` | pytest of the measurement code, the model and the datasheet generator, the logic's testbench in Icarus and Verilator, and its reset test in Icarus |
