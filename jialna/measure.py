@@ -4,9 +4,11 @@
 import math
 import pathlib
 import sys
+from typing import NamedTuple
 
 import numpy as np
 import skrf
+from scipy import interpolate
 
 BOLTZMANN = 1.380649e-23
 T0_KELVIN = 290.0
@@ -292,36 +294,156 @@ def first_crossing(time, values, level, after=0.0, rising=True):
 # ------------------------------------------------------------------
 # Two-tone intercept
 # ------------------------------------------------------------------
+# Slopes outside these ranges mean that the levels never reached the
+# region where the fundamental rises 1:1 and the third-order product 3:1.
+FUNDAMENTAL_SLOPE = (0.95, 1.05)
+PRODUCT_SLOPE = (2.85, 3.15)
+FIT_LEAST_LEVELS = 3
+TONE_BALANCE_DB = 0.05
+
+
+class TwoTone(NamedTuple):
+    available_dbm: float
+    lower: tuple
+    upper: tuple
+
+
+class Intercept(NamedTuple):
+    input_dbm: float
+    output_db: float
+    fundamental_slope: float
+    product_slope: float
+    first_dbm: float
+    last_dbm: float
+
 
 def tone_amplitude(time, values, frequency, start, stop, points=16384):
-    """Amplitude at one frequency over a window that holds whole periods of it."""
+    """Amplitude at one frequency over a window that holds whole periods of it.
+
+    The samples are joined by a cubic spline. Straight lines between samples
+    10 ps apart read a 1.6 GHz tone 0.007 dB low."""
     cycles = frequency * (stop - start)
     if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
         raise MeasurementError(f"window of {(stop - start) * 1e9:.3f} ns holds {cycles:.4f} periods "
                                f"of {frequency / 1e9:.4f} GHz, not a whole number")
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(time) != len(values) or len(time) < 4:
+        raise MeasurementError("tone window: too few samples")
     if start < time[0] or stop > time[-1]:
-        raise MeasurementError("tone window lies outside the run")
+        raise MeasurementError(f"tone window {start * 1e9:.3f} to {stop * 1e9:.3f} ns lies outside the run "
+                               f"({time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns)")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not rise")
+    first = max(np.searchsorted(time, start) - 2, 0)
+    last = min(np.searchsorted(time, stop) + 2, len(time))
+    spline = interpolate.CubicSpline(time[first:last], values[first:last])
     grid = start + (np.arange(points) + 0.5) * (stop - start) / points
-    x = _resample(time, values, grid)
-    return float(abs(2 * np.mean(x * np.exp(-2j * math.pi * frequency * grid))))
+    return float(abs(2 * np.mean(spline(grid) * np.exp(-2j * math.pi * frequency * grid))))
 
 
-def iip3_dbm(time, emf, output, low_hz, high_hz, start, stop, load_ohm=50.0, source_ohm=50.0):
-    """Input intercept in available source power, the lower of the two sides."""
-    spacing = high_hz - low_hz
-    if spacing <= 0:
-        raise MeasurementError("the tones are not given low then high")
-    source = tone_amplitude(time, emf, low_hz, start, stop)
-    if source <= 0:
-        raise MeasurementError("no source tone in the window")
-    available_dbm = 10 * math.log10(source ** 2 / (8 * source_ohm) / 1e-3)
+def _dbv(amplitude, what):
+    if not amplitude > 0:
+        raise MeasurementError(f"no signal at {what}")
+    return 20 * math.log10(amplitude)
 
-    def power_dbm(frequency):
-        amplitude = tone_amplitude(time, output, frequency, start, stop)
-        if amplitude <= 0:
-            raise MeasurementError(f"no output at {frequency / 1e9:.4f} GHz")
-        return 10 * math.log10(amplitude ** 2 / (2 * load_ohm) / 1e-3)
 
-    sides = [(power_dbm(low_hz), power_dbm(low_hz - spacing)),
-             (power_dbm(high_hz), power_dbm(high_hz + spacing))]
-    return min(available_dbm + (fundamental - product) / 2 for fundamental, product in sides)
+def two_tone_levels(time, emf, output, tones_hz, start, stop, source_ohm=50.0):
+    """Available power of each source tone (dBm) and the output amplitudes
+    (dBV) of the tones and their third-order products, as (tone, product)
+    for the lower and the upper side."""
+    low, high = sorted(tones_hz)
+    if low <= 0 or high - low <= 0:
+        raise MeasurementError(f"tones of {low / 1e9:.4f} and {high / 1e9:.4f} GHz are not two tones")
+    spacing = high - low
+    if low - spacing <= 0:
+        raise MeasurementError("the lower third-order product falls at or below zero frequency")
+
+    source = [_dbv(tone_amplitude(time, emf, frequency, start, stop), f"the source at {frequency / 1e9:.4f} GHz")
+              for frequency in (low, high)]
+    if abs(source[0] - source[1]) > TONE_BALANCE_DB:
+        raise MeasurementError(f"the source tones differ by {abs(source[0] - source[1]):.3f} dB")
+    available_dbm = (source[0] + source[1]) / 2 - 10 * math.log10(8 * source_ohm * 1e-3)
+
+    def level(frequency):
+        return _dbv(tone_amplitude(time, output, frequency, start, stop), f"{frequency / 1e9:.4f} GHz")
+
+    return TwoTone(available_dbm,
+                   (level(low), level(low - spacing)),
+                   (level(high), level(high + spacing)))
+
+
+def _slope(x, y):
+    return float(np.polyfit(x, y, 1)[0])
+
+
+def intercept(levels_dbm, fundamental_db, product_db):
+    """Crossing of a 1:1 line through the fundamental and a 3:1 line
+    through the third-order product, both fitted over the longest run of
+    levels where every step between neighbours holds those slopes within
+    the ranges (the lowest such run where two are equal). The free slopes
+    fitted over the same run are returned as the check of the region."""
+    levels = np.asarray(levels_dbm, dtype=float)
+    fundamental = np.asarray(fundamental_db, dtype=float)
+    product = np.asarray(product_db, dtype=float)
+    if not len(levels) == len(fundamental) == len(product):
+        raise MeasurementError("intercept: levels, tones and products differ in number")
+    if len(levels) < FIT_LEAST_LEVELS:
+        raise MeasurementError(f"intercept: {len(levels)} levels, at least {FIT_LEAST_LEVELS} needed")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(fundamental)) and np.all(np.isfinite(product))):
+        raise MeasurementError("intercept: levels are not all finite")
+    order = np.argsort(levels)
+    levels, fundamental, product = levels[order], fundamental[order], product[order]
+    if np.any(np.diff(levels) <= 0):
+        raise MeasurementError("intercept: two runs at the same level")
+
+    # steps where both slopes hold
+    step = np.diff(levels)
+    rise = np.diff(fundamental) / step
+    product_rise = np.diff(product) / step
+    holds = ((rise >= FUNDAMENTAL_SLOPE[0]) & (rise <= FUNDAMENTAL_SLOPE[1])
+             & (product_rise >= PRODUCT_SLOPE[0]) & (product_rise <= PRODUCT_SLOPE[1]))
+    best, run_start = (0, 0), None
+    for index, held in enumerate(list(holds) + [False]):
+        if held and run_start is None:
+            run_start = index
+        elif not held and run_start is not None:
+            if index - run_start > best[1] - best[0]:
+                best = (run_start, index)
+            run_start = None
+    if best[1] - best[0] + 1 < FIT_LEAST_LEVELS:
+        slopes = ", ".join(f"{a:.3f}/{b:.3f}" for a, b in zip(rise, product_rise))
+        raise MeasurementError(f"no {FIT_LEAST_LEVELS} levels where the tone rises 1:1 and the product 3:1 "
+                               f"(slopes between levels {slopes})")
+
+    # fitted slopes
+    keep = slice(best[0], best[1] + 1)
+    fundamental_slope = _slope(levels[keep], fundamental[keep])
+    product_slope = _slope(levels[keep], product[keep])
+    if not (FUNDAMENTAL_SLOPE[0] <= fundamental_slope <= FUNDAMENTAL_SLOPE[1]
+            and PRODUCT_SLOPE[0] <= product_slope <= PRODUCT_SLOPE[1]):
+        raise MeasurementError(f"fitted slopes {fundamental_slope:.3f} and {product_slope:.3f} "
+                               f"are not 1:1 and 3:1")
+
+    # The lines are drawn at exactly 1:1 and 3:1. Crossing the freely
+    # fitted lines would carry the compression of the top levels some
+    # 30 dB out to the intercept, where a fitted 0.98 moves it by 0.5 dB.
+    fundamental_offset = float(np.mean(fundamental[keep] - levels[keep]))
+    product_offset = float(np.mean(product[keep] - 3 * levels[keep]))
+    crossing = (fundamental_offset - product_offset) / 2
+    return Intercept(crossing, crossing + fundamental_offset, fundamental_slope, product_slope,
+                     float(levels[keep][0]), float(levels[keep][-1]))
+
+
+def iip3(sweep):
+    """Intercept of the worse side over a sweep of TwoTone levels, with the
+    side's name."""
+    if not sweep:
+        raise MeasurementError("no two-tone runs")
+    levels = [run.available_dbm for run in sweep]
+    sides = {}
+    for side in ("lower", "upper"):
+        pairs = [getattr(run, side) for run in sweep]
+        sides[side] = intercept(levels, [pair[0] for pair in pairs], [pair[1] for pair in pairs])
+    side = min(sides, key=lambda name: sides[name].input_dbm)
+    return sides[side], side
