@@ -5,13 +5,20 @@ Testbench notes
 1 Design
 ========
 
-The startup and iip3 benches are plain decks whose post scripts turn the
-written waveforms into figures. The sparam bench is a command,
+The startup bench is a plain deck whose post script turns the written
+waveforms into figures. The sparam bench is a command,
 ``python3 -m jialna.sparam_run``, that runs two decks under the corner's
 models and cells: bench/sparam_cal.sp calibrates the whole macro with its
 logic in a transient and prints the chosen code, and
 bench/sparam_measure.sp sets that code on a copy of the analog path and runs
-.sp and .noise between two 50 ohm ports.
+.sp and .noise between two 50 ohm ports. The iip3 bench is a command too
+(``python3 -m jialna.iip3_run``). It takes the code from the same
+calibration deck and sweeps two tones at 1.58 and 1.62 GHz from -50 to
+-30 dBm a tone in bench/iip3.sp. Lines of slope exactly 1 and 3 are fitted
+over the longest run of levels where every step keeps the fundamental
+within 0.95 to 1.05 and the third-order product within 2.85 to 3.15, and
+the intercept is where they cross, on the worse side. The bench fails when
+no such run exists.
 
 2 Failures met
 ==============
