@@ -38,30 +38,37 @@ crep      vrep 0 2p
 vlsb      lsb_node 0 {lsb}
 
 * ------------------------------------------------------------------
-* Real replica at codes 16 and 17
+* Real replica from code 16 to 17
 * ------------------------------------------------------------------
-* Each copy has its own constant-gm reference, DAC and main stage, on
-* whose sink diode the replica hangs as in the macro. The settled steps at
-* the two codes give the step and the LSB that the comparator must decide.
-.subckt replica_at_code vrep vref c4 c0 vdd vss
-iref   vdd iref 20u
-xgmb   vbn vcas icode vdd vss gm_bias
-xdac   iref icode c4 vss vss vss c0 i_ai i_cg i_rep i_gain i_buf vdd vss bias_dac
-rai    i_ai vss 20k
-rgain  i_gain vss 20k
-rbuf   i_buf vss 20k
-xmain  in out i_cg vbn vcas vdd vss input_stage
-vtrack track 0 pwl(0 {vdd} 60n {vdd} 61n 0)
-vtest  test 0 pwl(0 0 100n 0 101n {vdd})
-ven    en 0 {vdd}
-xrep   i_cg vbn vcas i_rep en track test vrep vref vdd vss gm_replica
-crep   vrep vss 2p
-cref   vref vss 2p
-.ends replica_at_code
+* One replica with its own constant-gm reference, DAC and main stage, on
+* whose sink diode it hangs as in the macro. It runs two trials in the
+* logic's order (track for a cycle, hold, sample, test for two cycles
+* with the strobe in the second), the first at code 16 and the second at
+* code 17. Each step is read from the level at the end of the sample to
+* the level at the strobe, which is what the preamplifier stores and
+* then decides on.
+iref     vdd iref 20u
+xgmb     vbn vcas icode vdd 0 gm_bias
+xdac     iref icode code_high 0 0 0 code0 i_ai i_cg i_rep i_gain i_buf vdd 0 bias_dac
+rai      i_ai 0 20k
+rgain    i_gain 0 20k
+rbuf     i_buf 0 20k
+xmain    main_in main_out i_cg vbn vcas vdd 0 input_stage
+xrep     i_cg vbn vcas i_rep rep_en track test rep_vrep rep_vref vdd 0 gm_replica
+crepload rep_vrep 0 2p
+crefload rep_vref 0 2p
 
-vhigh   code_high 0 {vdd}
-xrep16  vrep16 vref16 code_high 0 vdd 0 replica_at_code
-xrep17  vrep17 vref17 code_high code_high vdd 0 replica_at_code
+* Controls from 100 ohm with 1 ns edges, on a 50 ns cycle. The code, track
+* and test all change on the clock edge that ends the first strobe.
+vhigh    code_high 0 {vdd}
+venrep   rep_en_src 0 {vdd}
+renrep   rep_en_src rep_en 100
+vcode0   code0_src 0 pwl(0 0  300n 0  301n {vdd})
+rcode0   code0_src code0 100
+vtrack   track_src 0 pwl(0 {vdd}  100n {vdd}  101n 0  300n 0  301n {vdd}  350n {vdd}  351n 0)
+rtrack   track_src track 100
+vtest    test_src 0 pwl(0 0  200n 0  201n {vdd}  300n {vdd}  301n 0  450n 0  451n {vdd})
+rtest    test_src test 100
 
 * ------------------------------------------------------------------
 * Supply and controls
@@ -135,27 +142,31 @@ esg     err err_s xnsam.g2p xnsam.g2n 0
 
 .control
 * step, LSB and idle level of the real replica at this corner
-tran 0.2n 180n
-meas tran rep16_idle find v(vrep16) at=99n
-meas tran rep16_test find v(vrep16) at=170n
-meas tran rep17_idle find v(vrep17) at=99n
-meas tran rep17_test find v(vrep17) at=170n
-meas tran ref16_test find v(vref16) at=170n
-meas tran ref17_test find v(vref17) at=170n
-meas tran ref16_idle find v(vref16) at=99n
-meas tran ref17_idle find v(vref17) at=99n
+tran 0.2n 505n
+meas tran rep16_idle find v(rep_vrep) at=175n
+meas tran ref16_idle find v(rep_vref) at=175n
+meas tran rep16_test find v(rep_vrep) at=250n
+meas tran ref16_test find v(rep_vref) at=250n
+meas tran rep17_idle find v(rep_vrep) at=425n
+meas tran ref17_idle find v(rep_vref) at=425n
+meas tran rep17_test find v(rep_vrep) at=500n
+meas tran ref17_test find v(rep_vref) at=500n
 * The test current follows the code, so both steps grow with it. One LSB
 * is the change of their difference for one code, which is what the
-* comparator decides on.
+* comparator decides on. It falls as the code rises, and the drive below
+* takes its size.
 let rep_step = rep16_test - rep16_idle
 let diff16 = rep_step - (ref16_test - ref16_idle)
 let diff17 = (rep17_test - rep17_idle) - (ref17_test - ref17_idle)
-let rep_lsb = abs(diff17 - diff16)
+let rep_lsb_signed = diff17 - diff16
+let rep_lsb = abs(rep_lsb_signed)
 let rep_step_mv = 1e3 * rep_step
 let rep_lsb_uv = 1e6 * rep_lsb
+let rep_lsb_signed_uv = 1e6 * rep_lsb_signed
 let rep_idle_v = rep16_idle
 set rep_step_mv_s = $&rep_step_mv
 set rep_lsb_uv_s = $&rep_lsb_uv
+set rep_lsb_signed_uv_s = $&rep_lsb_signed_uv
 alterparam step = $&rep_step
 alterparam lsb = $&rep_lsb
 alterparam vq = $&rep_idle_v
@@ -265,6 +276,7 @@ let cmp_noise_lsb = 1e-6 * cmp_noise_uv_rms / $lsb_v_s
 
 echo "rep_step_mv = $rep_step_mv_s"
 echo "rep_lsb_uv = $rep_lsb_uv_s"
+echo "rep_lsb_signed_uv = $rep_lsb_signed_uv_s"
 echo "cmp_pos_correct = $cmp_pos_correct_s"
 echo "cmp_neg_correct = $cmp_neg_correct_s"
 if $decisions_right_s > 0.5

@@ -49,6 +49,12 @@ wrdata noise.dat inoise_spectrum onoise_spectrum
 noise v(port2) vport1 lin 2 0.8g 2.4g 1
 setplot noise3
 wrdata noise_devices.dat all
+
+* The wide sweep above gives K, delta and the input resonance. This one
+* runs in 50 MHz steps, so it holds both band edges and 1.6 GHz. It runs
+* last because a second .sp ahead of the noise runs renumbers their plots.
+sp lin 33 0.8g 2.4g
+wrs2p band.s2p
 .endc
 
 .end

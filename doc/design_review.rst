@@ -334,7 +334,8 @@ signoff/pending that holds it while it is open.
      - medium
      - The sparam bench sweeps the band on a linear grid that holds
        0.8, 1.6 and 2.4 GHz, beside the decade sweep for K and delta.
-     - rows s21, s11, rin (sparam figures)
+     - rows s21 and s11; the sparam bench's printed Re(Zin); the
+       rin_method rows hold its Re(Zin) to a known network
    * - R30
      - The drawn inductor turns capacitive inside the band on its own
        extraction, while its rows judge the schematic.
@@ -352,15 +353,23 @@ signoff/pending that holds it while it is open.
    * - R32
      - The crossings were run before the core was drawn.
      - medium
-     - Every block's shortest bench and the sparam bench were run again at
-       the crossings on the design as it stands. Each miss is listed.
-     - doc/notes/crossings.rst; signoff/pending: crossing rows
+     - Open. Every block's shortest bench, the comparator and the sparam
+       bench are to run again at the crossings on the final design, after
+       the margins work, with each miss listed.
+     - signoff/pending: crossing rows, which say that they predate the
+       drawn core
    * - R33
      - One of make model's comparator samples saw the replica's step for
        one code fall from 73 to 12.5 uV and decided wrongly.
      - low
-     - See doc/notes/comparator.rst, section 3.
-     - comparator samples of make model
+     - The bench read the step for one code from two copies of the
+       replica, each with its own mismatch, so the LSB was the difference
+       of two offsets (20.5 to 399.6 uV over the 30 samples at tt). One
+       replica now runs codes 16 and 17 in the logic's order: 68.2 to
+       83.9 uV, every decision right, sample 25 included
+       (doc/notes/comparator.rst, section 3.6).
+     - rows comparator_positive and comparator_negative; make model's
+       comparator samples
    * - R34
      - signoff's table marks every whole-amplifier row "on the schematic",
        while lna_core is simulated from its extraction.
@@ -414,7 +423,9 @@ node y. The band setting is not built yet, so its findings stand open.
    * - R38
      - 29 startup runs of about 8 minutes each filled CI's 30 minutes.
      - medium
-     - The startup bench steps coarsely while no tone is applied and keeps
-       its windows to what its figures need.
-     - CI's printed wall time; the startup bench's run time in
+     - The startup bench steps at up to 2 ns while no tone is applied,
+       holds a fine step only in its two 10 ns windows, saves only the
+       nodes its figures read and solves with KLU: 2.3 to 4.3 times less
+       CPU time a run at the five corners, with the same code.
+     - CI's printed wall time; the startup bench's run times in
        doc/notes/benches.rst

@@ -305,24 +305,6 @@ def is_pending(config_name, row_name, pending):
                for key, _ in pending)
 
 
-def printed_figure(paths, name):
-    """One figure that a command bench printed in its log, or None."""
-    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$")
-    found = set()
-    for path in paths:
-        for line_number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-            match = pattern.match(line)
-            if not match:
-                continue
-            try:
-                found.add(float(match[1]))
-            except ValueError:
-                raise InputError(f"{path}:{line_number}: {name} reads {match[1]!r}, not a number") from None
-    if len(found) > 1:
-        raise InputError(f"{', '.join(map(str, paths))}: {name} is printed with {len(found)} different values")
-    return found.pop() if found else None
-
-
 # ------------------------------------------------------------------
 # Rows
 # ------------------------------------------------------------------
@@ -502,11 +484,12 @@ def read_curves(folder):
     log = folder / "command.log"
     if not log.is_file():
         raise InputError(f"{log}: no such log, so the calibrated code is unknown")
-    code = printed_figure([log], "code")
-    if code is None:
-        raise InputError(f"{log}: no line 'code = N'")
-    return {"ghz": network.f / 1e9, "s21": 20 * np.log10(np.abs(network.s[:, 1, 0])),
-            "s11": 20 * np.log10(np.abs(network.s[:, 0, 0])),
+    try:
+        code = measure.printed_value(log.read_text(errors="replace"), "code", str(log))
+    except measure.MeasurementError as error:
+        raise InputError(str(error)) from None
+    return {"ghz": network.f / 1e9, "s21": measure.db(network.s[:, 1, 0]),
+            "s11": measure.db(network.s[:, 0, 0]),
             "nf_ghz": frequency / 1e9, "nf": nf, "code": int(round(code))}
 
 
@@ -891,20 +874,14 @@ def section_layout(core_report, root, out_dir, command):
     return text + image(picture, out_dir, "Drawn core, lna_core.")
 
 
-def section_logic(lines, logic_power, flow_logs, root):
+def section_logic(lines):
     text = heading("7. Calibration logic", "=")
     text += paragraph(
         "The calibration logic is simulated as RTL in Icarus and Verilator and taken through the",
         "OpenROAD flow on sky130_fd_sc_hd, which times setup and hold at its slow and its fast",
-        "corner. Its figures are listed below. The logic power is printed by the flow bench",
-        "and has no limit.")
+        "corner. Its figures are listed below. The logic power has no limit in the specification",
+        "and is printed as a stretch row.")
     chosen = [line for line in lines if line.source in ("RTL", "routed layout")]
-    power_row = {"name": "logic_power_uw", "unit": "uW"}
-    if logic_power is None:
-        chosen.append(Line(power_row, "flow log", None, "", None, "not in this run", "routed layout"))
-    else:
-        where = ", ".join(_relative(path, root).as_posix() for path in flow_logs)
-        chosen.append(Line(power_row, where, logic_power, number(logic_power), None, "no limit", "routed layout"))
     return text + characteristics_table(chosen)
 
 
@@ -945,8 +922,6 @@ def generate(arguments, command):
     models = read_model(run / "spec" / "model", corner_names)
     yield_path = root / arguments.yield_file
     sweep = read_yield(yield_path)
-    flow_logs = sorted((run / "spec" / "flow").glob("*/command.log"))
-    logic_power = printed_figure(flow_logs, "logic_power_uw") if flow_logs else None
 
     lines = characteristics(config, values, pending, root)
     core_lines = characteristics(core_config, core_values, pending, root)
@@ -968,7 +943,7 @@ def generate(arguments, command):
     text += section_curves(curves, sparam_source, models, rows, out_dir, figures_dir)
     text += section_yield(sweep, yield_path, root, out_dir)
     text += section_layout(core_report, root, out_dir, f"signoff run {arguments.core_config}")
-    text += section_logic(lines, logic_power, flow_logs, root)
+    text += section_logic(lines)
     text += section_pending(pending, pending_path, root)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(text).rstrip() + "\n")

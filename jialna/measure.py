@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 import math
 import pathlib
+import re
 import sys
 from typing import NamedTuple
 
@@ -11,7 +12,11 @@ import skrf
 from scipy import interpolate
 
 BOLTZMANN = 1.380649e-23
-T0_KELVIN = 290.0
+T0_KELVIN = 290.0                 # the noise figure's source temperature
+Z0_OHM = 50.0                     # source, ports and load of every bench
+PORT_COUPLING_F = 47e-12          # series capacitor ahead of rf_in in every bench
+PAD_F = 300e-15                   # pad and ESD on rf_in
+MATCH_HZ = 1.6e9                  # where Re(Zin), gain and the trim are read
 BAND_HZ = (0.8e9, 2.4e9)
 STABILITY_HZ = (10e6, 10e9)
 
@@ -20,17 +25,33 @@ class MeasurementError(Exception):
     pass
 
 
+def print_values(figures):
+    """Prints figures as the name = value lines that signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def print_figures(script, compute):
-    """Prints the figures that compute() returns as name = value lines, or the
-    error, for a bench's post script. Returns the exit status."""
+    """Prints the figures that compute() returns, or the error, for a bench's
+    post script. Returns the exit status."""
     try:
         results = compute()
     except MeasurementError as error:
         print(f"{script}: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    print_values(results)
     return 0
+
+
+def printed_value(text, name, what):
+    """The one value that a run printed as a name = value line in text."""
+    values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise MeasurementError(f"{what}: {name} printed {len(values)} times")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise MeasurementError(f"{what}: {name} reads {values[0]!r}, not a number") from None
 
 
 # ------------------------------------------------------------------
@@ -70,18 +91,32 @@ def _span(frequency, span, what):
     return keep
 
 
-def _db(values):
+def sample_index(frequency, at_hz, what):
+    """Index of the sample at at_hz itself; fails where there is none."""
+    match = np.nonzero(np.abs(np.asarray(frequency) / at_hz - 1) <= 1e-9)[0]
+    if match.size == 0:
+        raise MeasurementError(f"{what}: no sample at {at_hz:.4g} Hz")
+    return int(match[0])
+
+
+def require_edges(frequency, span, what):
+    """Fails unless the data hold a sample at each end of the span."""
+    for edge in span:
+        sample_index(frequency, edge, what)
+
+
+def db(values):
     return 20 * np.log10(np.maximum(np.abs(values), 1e-30))
 
 
 def s21_min_db(network, band=BAND_HZ):
     keep = _span(network.f, band, "S21")
-    return float(np.min(_db(network.s[keep, 1, 0])))
+    return float(np.min(db(network.s[keep, 1, 0])))
 
 
 def s11_max_db(network, band=BAND_HZ):
     keep = _span(network.f, band, "S11")
-    return float(np.max(_db(network.s[keep, 0, 0])))
+    return float(np.max(db(network.s[keep, 0, 0])))
 
 
 def rollett(network):
@@ -114,12 +149,15 @@ def _input_impedance(network, coupling_f, z0):
     return z0 * (1 + s11) / (1 - s11) - 1 / (1j * omega * coupling_f)
 
 
-def input_resistance_ohm(network, coupling_f, at_hz, z0=50.0):
-    """Re(Zin) at at_hz behind the port's series coupling capacitor,
+def input_resistance_ohm(network, coupling_f, at_hz, z0=50.0, sampled=False):
+    """Re(Zin) at at_hz behind the port's series coupling capacitor. With
+    sampled, the data must hold at_hz itself; without, the value is
     interpolated between the two nearest frequencies."""
     if not network.f[0] <= at_hz <= network.f[-1]:
         raise MeasurementError(f"input impedance: {at_hz:.4g} Hz is outside the data")
     zin = _input_impedance(network, coupling_f, z0)
+    if sampled:
+        return float(zin.real[sample_index(network.f, at_hz, "input impedance")])
     return float(np.interp(at_hz, network.f, zin.real))
 
 

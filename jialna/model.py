@@ -12,12 +12,7 @@ import pathlib
 
 import numpy as np
 
-BOLTZMANN = 1.380649e-23
-T0_KELVIN = 290.0
-Z0_OHM = 50.0
-PORT_COUPLING_F = 47e-12
-PAD_F = 300e-15
-MATCH_HZ = 1.6e9
+from jialna.measure import BOLTZMANN, MATCH_HZ, PAD_F, PORT_COUPLING_F, T0_KELVIN, Z0_OHM, db
 CODES = 32
 FORMAT = "jialna model parameters 1"
 
@@ -200,10 +195,6 @@ def s21(parameters, code, frequency):
     source = source_admittance(frequency)
     node = source / (source + node_admittance(parameters, code, frequency))
     return 2 * node * parameters.input_stage[code].gain(frequency) * parameters.chain.transfer(frequency)
-
-
-def db(values):
-    return 20 * np.log10(np.abs(values))
 
 
 # ------------------------------------------------------------------

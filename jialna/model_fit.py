@@ -9,7 +9,7 @@ import re
 import numpy as np
 from scipy.optimize import least_squares
 
-from jialna import model
+from jialna import measure, model
 from jialna.measure import MeasurementError, read_matrix
 
 # the block deck's source network for the input stage's noise runs
@@ -56,10 +56,7 @@ def printed_rows(log, tag, fields):
 
 
 def printed_value(log, name):
-    values = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
-    if len(values) != 1:
-        raise MeasurementError(f"block run: {name} printed {len(values)} times")
-    return float(values[0])
+    return measure.printed_value(log, name, "block run")
 
 
 def _relative(residual, reference):

@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from jialna import measure, model, model_fit, sparam_run
+from jialna import measure, model, model_fit, sparam_post, sparam_run
 
 ROOT = pathlib.Path.cwd()
 BLOCK_DECK = ROOT / "bench" / "model_blocks.sp"
@@ -21,11 +21,9 @@ CURVE_HZ = np.linspace(0.5e9, 3.0e9, 51)
 
 def main():
     try:
-        folder = pathlib.Path(sparam_run.environment("SIGNOFF_DIR"))
+        folder = sparam_run.run_folder()
         corner = sparam_run.environment("SIGNOFF_CORNER")
         temp_c = float(sparam_run.environment("SIGNOFF_TEMP"))
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(sparam_run.SPICEINIT)
 
         # blocks and fit
         log = sparam_run.ngspice(sparam_run.expand(BLOCK_DECK, folder, []), folder, "blocks")
@@ -43,9 +41,9 @@ def main():
         (path / ".spiceinit").write_text(sparam_run.SPICEINIT)
         sparam_run.ngspice(sparam_run.expand(PATH_DECK, folder, [f".param {sparam_run.code_bits(code)}"]),
                            path, "measure")
-        network = measure.read_touchstone(path / "sparam.s2p")
-        s21_path = measure._db(np.interp(model.MATCH_HZ, network.f, np.abs(network.s[:, 1, 0])))
-        rin_path = measure.input_resistance_ohm(network, model.PORT_COUPLING_F, model.MATCH_HZ)
+        band = measure.read_touchstone(path / "band.s2p")
+        s21_path = measure.db(band.s[measure.sample_index(band.f, model.MATCH_HZ, "band sweep"), 1, 0])
+        rin_path = sparam_post.rin_ohm(band)
         noise_frequency, inoise = measure.read_noise(path / "noise.dat")
         nf_path = measure.noise_figure_db(inoise, model.Z0_OHM, None)
     except (sparam_run.RunError, measure.MeasurementError, model.ParameterError) as error:
@@ -82,8 +80,7 @@ def main():
         "s21_error_db": figures["s21_error_db"],
     }
     (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_values(figures)
     return 0
 
 

@@ -6,27 +6,26 @@ import numpy as np
 from jialna import measure
 
 # The bench's ports make no noise, so no source term is taken out.
-SOURCE_OHM = 50.0
-# port 1's series coupling capacitor in bench/sparam_measure.sp
-COUPLING_F = 47e-12
-MATCH_HZ = 1.6e9
+SOURCE_OHM = measure.Z0_OHM
 
 
-def figures(network, frequency, inoise):
+def figures(network, band, frequency, inoise):
+    """Figures from the wide sweep (stability, input resonance), the band
+    sweep (S21, S11, Re(Zin)) and the noise sweep."""
+    measure.require_edges(band.f, measure.BAND_HZ, "band sweep")
     return {
-        "s21_min_db": measure.s21_min_db(network),
-        "s11_max_db": measure.s11_max_db(network),
+        "s21_min_db": measure.s21_min_db(band),
+        "s11_max_db": measure.s11_max_db(band),
         "k_min": measure.k_min(network),
         "delta_max": measure.delta_max(network),
         "nf_max_db": measure.nf_max_db(frequency, inoise, SOURCE_OHM, None),
-        "resonance_ghz": measure.input_resonance_hz(network, COUPLING_F) / 1e9,
-        "rin_ohm": measure.input_resistance_ohm(network, COUPLING_F, MATCH_HZ),
+        "resonance_ghz": measure.input_resonance_hz(network, measure.PORT_COUPLING_F) / 1e9,
+        "rin_ohm": rin_ohm(band),
     }
 
 
-def untrimmed_rin_ohm(network):
-    return measure.input_resistance_ohm(network, COUPLING_F, MATCH_HZ)
-
+def rin_ohm(band):
+    return measure.input_resistance_ohm(band, measure.PORT_COUPLING_F, measure.MATCH_HZ, sampled=True)
 
 
 def device_shares(table):

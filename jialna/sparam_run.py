@@ -28,7 +28,7 @@ set ngbehavior=hsa
 RESET_CODE = 0b10000
 
 
-class RunError(Exception):
+class RunError(measure.MeasurementError):
     pass
 
 
@@ -90,43 +90,44 @@ def ngspice(text, folder, name):
     return log.read_text()
 
 
-def printed(text, name):
-    values = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-    if len(values) != 1:
-        raise RunError(f"the calibration run printed {name} {len(values)} times")
-    return float(values[0])
+def run_folder():
+    """The bench's run folder, with ngspice's settings for every deck in it."""
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    return folder
+
+
+def calibrate(folder):
+    """Runs the whole macro's start-up calibration and returns its code."""
+    cells = f".include {standard_cells(folder)}"
+    calibration = ngspice(expand(CAL_DECK, folder, [cells]), folder, "calibration")
+    if measure.printed_value(calibration, "done", "calibration run") != 1:
+        raise RunError("done never rose in the calibration run, so no code was chosen")
+    return int(measure.printed_value(calibration, "code", "calibration run"))
+
+
+def compute():
+    folder = run_folder()
+    code = calibrate(folder)
+    ngspice(expand(MEASURE_DECK, folder, [f".param {code_bits(code)}"]), folder, "measure")
+    network = measure.read_touchstone(folder / "sparam.s2p")
+    band = measure.read_touchstone(folder / "band.s2p")
+    frequency, inoise = measure.read_noise(folder / "noise.dat")
+    figures = sparam_post.figures(network, band, frequency, inoise)
+
+    # the same path at the reset code, for Re(Zin) before trim
+    untrimmed = folder / "untrimmed"
+    untrimmed.mkdir(exist_ok=True)
+    (untrimmed / ".spiceinit").write_text(SPICEINIT)
+    ngspice(expand(MEASURE_DECK, folder, [f".param {code_bits(RESET_CODE)}"]), untrimmed, "measure")
+    figures["rin_untrimmed_ohm"] = sparam_post.rin_ohm(measure.read_touchstone(untrimmed / "band.s2p"))
+    figures["code"] = code
+    return figures
 
 
 def main():
-    try:
-        folder = pathlib.Path(environment("SIGNOFF_DIR"))
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(SPICEINIT)
-        cells = f".include {standard_cells(folder)}"
-
-        calibration = ngspice(expand(CAL_DECK, folder, [cells]), folder, "calibration")
-        if printed(calibration, "done") != 1:
-            raise RunError("done never rose in the calibration run, so no code was chosen")
-        code = int(printed(calibration, "code"))
-        ngspice(expand(MEASURE_DECK, folder, [f".param {code_bits(code)}"]), folder, "measure")
-        network = measure.read_touchstone(folder / "sparam.s2p")
-        frequency, inoise = measure.read_noise(folder / "noise.dat")
-        figures = sparam_post.figures(network, frequency, inoise)
-
-        # the same path at the reset code, for Re(Zin) before trim
-        untrimmed = folder / "untrimmed"
-        untrimmed.mkdir(exist_ok=True)
-        (untrimmed / ".spiceinit").write_text(SPICEINIT)
-        ngspice(expand(MEASURE_DECK, folder, [f".param {code_bits(RESET_CODE)}"]), untrimmed, "measure")
-        figures["rin_untrimmed_ohm"] = sparam_post.untrimmed_rin_ohm(
-            measure.read_touchstone(untrimmed / "sparam.s2p"))
-    except (RunError, measure.MeasurementError) as error:
-        print(f"sparam_run: {error}", file=sys.stderr)
-        return 1
-    figures["code"] = code
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures("sparam_run", compute)
 
 
 if __name__ == "__main__":

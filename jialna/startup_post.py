@@ -9,11 +9,11 @@ import numpy as np
 
 from jialna import measure
 
-TONE_HZ = 1.6e9
-ENABLE_S = 300e-9
-UNTRIMMED_START_S = 250e-9
-TONE_START_S = 2.4e-6
-TRIMMED_START_S = 2.41e-6
+TONE_HZ = measure.MATCH_HZ
+ENABLE_S = 1000e-9
+UNTRIMMED_START_S = 950e-9
+TONE_START_S = 3.1e-6
+TRIMMED_START_S = 3.11e-6
 QUIET_LEAST_S = 100e-9
 CODE_BITS = ["v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
 REF_VOLTAGE = "v(xdut.vref)"

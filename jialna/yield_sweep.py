@@ -9,12 +9,11 @@ import argparse
 import csv
 import json
 import pathlib
-import re
 import sys
 
 import numpy as np
 
-from jialna import model
+from jialna import measure, model
 from jialna.measure import BAND_HZ, MeasurementError
 from jialna.startup_post import R_REF_TT_OHM, TARGET_TT_OHM
 
@@ -46,13 +45,10 @@ def printed(path, name):
     path = pathlib.Path(path)
     if not path.is_file():
         raise SweepError(f"{path}: no such run log")
-    values = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", path.read_text(), re.MULTILINE)
-    if len(values) != 1:
-        raise SweepError(f"{path}: {name} printed {len(values)} times")
     try:
-        return float(values[0])
-    except ValueError as error:
-        raise SweepError(f"{path}: {name} is not a number") from error
+        return measure.printed_value(path.read_text(), name, str(path))
+    except measure.MeasurementError as error:
+        raise SweepError(str(error)) from None
 
 
 def sampled_sigmas(path):

@@ -287,3 +287,55 @@ def test_input_resistance_of_known_network():
 def test_input_resistance_outside_data_fails():
     with pytest.raises(measure.MeasurementError, match="outside the data"):
         measure.input_resistance_ohm(input_network(40e-9, 0.5e-12), 47e-12, 5e9)
+
+
+# ------------------------------------------------------------------
+# Re(Zin) from a sample, and sampled band edges
+# ------------------------------------------------------------------
+# Behind 47 pF in series, a shunt R of 50 or 100 ohm with 0.1 pF has
+# Re(Zin) = R/(1 + (w R C)^2) at 1.6 GHz: 49.87 and 99.00 ohm.
+
+def rc_network(resistance, frequency):
+    omega = 2 * np.pi * frequency
+    zin = 1 / (1 / resistance + 1j * omega * 0.1e-12) + 1 / (1j * omega * 47e-12)
+    s11 = (zin - 50) / (zin + 50)
+    return network_from(frequency, s11, np.full_like(s11, 0.1), np.full_like(s11, 0.01), np.zeros_like(s11))
+
+
+def rc_expected(resistance):
+    return resistance / (1 + (2 * math.pi * 1.6e9 * resistance * 0.1e-12) ** 2)
+
+
+BAND_SWEEP = np.linspace(0.8e9, 2.4e9, 33)
+
+
+def test_sampled_input_resistance_of_known_network():
+    rin = measure.input_resistance_ohm(rc_network(50, BAND_SWEEP), 47e-12, 1.6e9, sampled=True)
+    assert rin == pytest.approx(rc_expected(50), rel=1e-6)
+    assert rin == pytest.approx(49.87, abs=0.01)
+
+
+def test_sampled_input_resistance_doubles_with_resistance():
+    low = measure.input_resistance_ohm(rc_network(50, BAND_SWEEP), 47e-12, 1.6e9, sampled=True)
+    high = measure.input_resistance_ohm(rc_network(100, BAND_SWEEP), 47e-12, 1.6e9, sampled=True)
+    assert high == pytest.approx(rc_expected(100), rel=1e-6)
+    assert high / low == pytest.approx(1.985, abs=0.002)
+
+
+def test_sampled_input_resistance_without_sample_fails():
+    network = rc_network(50, np.linspace(0.8e9, 2.4e9, 42))
+    assert measure.input_resistance_ohm(network, 47e-12, 1.6e9) == pytest.approx(rc_expected(50), rel=1e-3)
+    with pytest.raises(measure.MeasurementError, match="no sample at 1.6e"):
+        measure.input_resistance_ohm(network, 47e-12, 1.6e9, sampled=True)
+
+
+def test_band_edges_sampled():
+    measure.require_edges(BAND_SWEEP, BAND, "band")
+    measure.require_edges(BAND_SWEEP[::-1], BAND, "band")
+
+
+@pytest.mark.parametrize("frequency", [np.linspace(0.85e9, 2.4e9, 32), np.linspace(0.8e9, 2.35e9, 32),
+                                       np.geomspace(0.7e9, 2.5e9, 40)])
+def test_band_edge_without_sample_fails(frequency):
+    with pytest.raises(measure.MeasurementError, match="no sample at"):
+        measure.require_edges(frequency, BAND, "band")

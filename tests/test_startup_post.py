@@ -11,13 +11,13 @@ from jialna import measure, startup_post
 VDD = 1.8
 
 
-def record(done_s=1.95e-6, rin=40.0, gain=4.0, code=0b10110, supply_a=11e-3, rref=50.38):
+def record(done_s=2.65e-6, rin=40.0, gain=4.0, code=0b10110, supply_a=11e-3, rref=50.38):
     """A synthetic startup record: a resistive input of rin, a load voltage of
     gain times the EMF, done rising at done_s, a fixed chosen code, and a
     100 uA test current through rref in five windows with switching spikes."""
-    time = np.arange(0, 2.43e-6, 5e-12)
-    tone = ((time < 280e-9) | (time >= 2.4e-6)).astype(float)
-    emf = 0.01 * np.sin(2 * math.pi * 1.6e9 * time) * tone
+    time = np.arange(0, 3.121e-6, 10e-12)
+    tone = (((time >= 940e-9) & (time < 962e-9)) | (time >= 3.1e-6)).astype(float)
+    emf = 0.001 * np.sin(2 * math.pi * 1.6e9 * time) * tone
     current = emf / (50 + rin)
     table = {
         "time": time,
@@ -25,14 +25,14 @@ def record(done_s=1.95e-6, rin=40.0, gain=4.0, code=0b10110, supply_a=11e-3, rre
         "v(src)": current * rin + 0.2,
         "i(vsense)": current,
         "v(load)": gain * emf / 2,
-        "v(en)": np.where(time > 300.5e-9, VDD, 0.0),
+        "v(en)": np.where(time > 1000.5e-9, VDD, 0.0),
         "v(done)": np.where(time > done_s, VDD, 0.0) if done_s else np.zeros_like(time),
         "i(vsupply)": np.full_like(time, -supply_a),
     }
     for bit in range(5):
         table[f"v(code{bit})"] = np.full_like(time, VDD * ((code >> bit) & 1))
     test = np.zeros_like(time)
-    for start in (0.8e-6, 1.0e-6, 1.2e-6, 1.4e-6, 1.6e-6):
+    for start in (1.5e-6, 1.7e-6, 1.9e-6, 2.1e-6, 2.3e-6):
         test[(time >= start) & (time < start + 50e-9)] = 100e-6
         test[(time >= start) & (time < start + 0.2e-9)] = 250e-6
     table[startup_post.REF_CURRENT] = -test
@@ -45,7 +45,7 @@ def test_known_record():
     assert figures["rin_ohm"] == pytest.approx(40.0, rel=1e-3)
     assert figures["rin_untrimmed_ohm"] == pytest.approx(40.0, rel=1e-3)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(4.0), abs=0.01)
-    assert figures["cal_time_us"] == pytest.approx(1.95 - 0.3005, abs=0.001)
+    assert figures["cal_time_us"] == pytest.approx(2.65 - 1.0005, abs=0.001)
     assert figures["power_mw"] == pytest.approx(11e-3 * VDD * 1e3, rel=1e-6)
     assert figures["quiet_out_mvpp"] == pytest.approx(0.0, abs=1e-9)
     assert figures["code"] == 0b10110
@@ -68,7 +68,7 @@ def test_done_never_rising_fails():
 
 def test_late_done_fails():
     with pytest.raises(measure.MeasurementError, match="quiet window"):
-        startup_post.figures(record(done_s=2.35e-6), VDD)
+        startup_post.figures(record(done_s=3.05e-6), VDD)
 
 
 def test_swapped_current_sign_is_seen():

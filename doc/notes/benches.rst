@@ -11,7 +11,62 @@ waveforms into figures. The sparam bench is a command,
 models and cells: bench/sparam_cal.sp calibrates the whole macro with its
 logic in a transient and prints the chosen code, and
 bench/sparam_measure.sp sets that code on a copy of the analog path and runs
-.sp and .noise between two 50 ohm ports. The iip3 bench is a command too
+.sp and .noise between two 50 ohm ports. A wide sweep of 40 points a decade
+from 10 MHz to 10 GHz gives K, delta and the input resonance. A band sweep
+in 50 MHz steps from 0.8 to 2.4 GHz gives S21, S11 and Re(Zin), so both
+edges and 1.6 GHz are samples, and the post script fails where one is
+missing.
+
+The startup bench reads Re(Zin) as mean(v*i)/mean(i^2) over 16 periods of
+a 1 mV EMF tone at 1.6 GHz, from the source current and the voltage ahead of
+the 47 pF coupling capacitor. Its events are listed below.
+
+=================  ==========================================================
+Time               Event
+=================  ==========================================================
+0 to 21 ns         reset, code 10000 from the logic's first event
+940 ns             tone 1 on
+950 to 960 ns      Re(Zin) before trim (rin_untrimmed_ohm)
+1 us               en rises
+about 2.78 us      done rises, quiet window and power start
+3.1 us             tone 2 on
+3.11 to 3.12 us    gain and Re(Zin) after calibration
+=================  ==========================================================
+
+The step is at most 2 ns while no tone is on. Inside the two windows an
+isolated source (bpace) holds it near 15 ps, since the trapezoidal rule
+warps every reactance and moves Re(Zin) by the square of the step. The
+deck saves only the nodes that the figures read and solves with KLU.
+
+One startup run on the extracted core, one thread, ``signoff sim
+signoff/jialna.toml startup --samples 0 -j 1`` on the same machine, took
+the CPU time below before and after these changes (user time from
+``/usr/bin/time``). The deck before them is the one of commit abfd97a.
+
+=========  ==========  ==========  ========
+Corner     Before (s)  After (s)   Ratio
+=========  ==========  ==========  ========
+tt         218         50          4.3
+ss_cold    173         58          3.0
+ss_hot     155         57          2.7
+ff_cold    154         57          2.7
+ff_hot     150         66          2.3
+=========  ==========  ==========  ========
+
+The code is the same at every corner. With the old 10 mV tone the faster
+deck reproduces the old figures (tt: gain 23.662 against 23.659 dB,
+Re(Zin) after trim 50.370 against 50.368 ohm; ss_cold: 24.462 against
+24.446 dB, 55.01 against 54.98 ohm), so the speed alone moves no figure
+by more than 0.02 dB or 0.06%. The gain and Re(Zin) that the bench now
+reports differ from the old ones by the method's error, section 2.8.
+
+The rin_method bench holds both methods to a known answer. Three copies of a
+kit network (res_high_po of about 51 ohm, a MIM of about 117 fF and the
+300 fF pad) are read as the startup bench reads the macro, as the sparam
+bench does, and by an AC current drive, and each method must lie within
+0.2 ohm of the AC value at every corner.
+
+The iip3 bench is a command too
 (``python3 -m jialna.iip3_run``). It takes the code from the same
 calibration deck and sweeps two tones at 1.58 and 1.62 GHz from -50 to
 -30 dBm a tone in bench/iip3.sp. Lines of slope exactly 1 and 3 are fitted
@@ -80,3 +135,32 @@ of its steering switch, so the centring target comes from the same run.
 The switch current overshoots at every edge, and a window taken from 90% of
 the largest current held only those spikes. The post script now takes the
 median over the samples within 2% of the current's median level.
+
+2.8 Two Re(Zin) at one code
+---------------------------
+
+At ss_cold and code 01100 the sparam bench gave Re(Zin) 50.6 ohm before
+trim and 54.4 ohm after, the startup bench 51.6 and 55.0 ohm. The
+rin_method bench, a kit network read by both methods against an AC
+current drive, showed both methods right to 0.02 ohm on a linear load, so
+the difference came from the macro under the old tone. Three causes were
+measured on the extracted core, each with decks that differ in it:
+
+- The 10 mV tone compressed the input stage. At the same code, Re(Zin)
+  after trim read 0.27 ohm high at tt and 0.61 ohm high at ss_cold, and
+  the gain 0.15 and 0.26 dB low, against a 1 mV tone.
+- Re(Zin) before trim was read 230 ns after reset, before the boost loop
+  had settled at code 10000 (a time constant of about 180 ns at the slow
+  corners). Read at 950 ns it is 0.29 ohm lower at tt and 0.48 ohm lower
+  at ss_cold.
+- With a 1 mV tone alone the median step in the windows grows from about
+  15 to 25 ps (up to 48 ps), and the trapezoidal rule then read Re(Zin)
+  0.03 ohm low at tt and 0.17 ohm low at ss_cold, and the gain up to
+  0.12 dB low.
+
+The tone is now 1 mV, en rises at 1 us and the untrimmed window is 950 to
+960 ns, and bpace holds the step near 15 ps in both windows. At the five
+corners the two benches now agree within 0.04 ohm on Re(Zin) before and
+after trim at the same code, and the startup gain lies within 0.04 dB of
+S21 at 1.6 GHz. The rows take Re(Zin) from the startup bench, which runs
+the calibration itself; the sparam bench prints the same figure.

@@ -173,16 +173,14 @@ The following have not been run or are not yet covered:
 - The latch's own noise, divided by the preamplifier gain of about 2000, is
   left out of cmp_noise_lsb.
 - The DAC's unit currents under mismatch: the model's yield sweep draws
-  none of them (doc/notes/model.rst, section 5.3). The Verilator and reset
+  none of them (doc/notes/model.rst, section 5.3), and no bench measures
+  the steps at the carries into bits 3 and 4. The Verilator and reset
   benches and the OpenROAD flow of jialna_cal are in doc/notes/logic.rst
   and doc/notes/flow.rst.
-- The trimmed Re(Zin) follows R_ref, a res_high_po resistor on the die. In
-  the last ``signoff run signoff/jialna.toml`` (extracted core) it spans
-  42.39 to 58.55 ohm over the five corners after calibration against 43.72
-  to 54.14 ohm at code 10000 before it, so across process the calibration
-  widens the spread; it narrows the spread about the corner's own R_ref
-  target (rows rin_centring and rin_sigma). The constant-gm bias already
-  makes the untrimmed value follow the sheet in part. A reference that does
-  not follow the sheet, such as a resistor off the die, would remove the
-  process part too; it is not built, and the datasheet says so in its
-  description.
+- The trimmed Re(Zin) follows R_ref, a res_high_po resistor on the die, so
+  across process the calibration widens the corners' spread of Re(Zin)
+  while it narrows the spread about each corner's own target (rows
+  rin_centring and rin_sigma; the figures are in the datasheet, section 1).
+  The constant-gm bias already makes the untrimmed value follow the sheet
+  in part. A reference that does not follow the sheet, such as a resistor
+  off the die, would remove the process part too; it is not built.

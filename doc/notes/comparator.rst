@@ -131,6 +131,33 @@ mirror of the reference. The stored offset is then at most 1.8 uV with
 10 pF against 0.1 pF at every corner. The bench keeps unequal node
 capacitances for that reason.
 
+3.6 A replica step from two copies
+----------------------------------
+
+The bench first took the replica's step for one code from two copies of
+the replica, each with its own reference, DAC and main stage, one held at
+code 16 and one at code 17. One LSB was the change of the replica's step
+less R_ref's step from one copy to the other. Under mismatch each copy
+carries its own difference between those two steps, which spread from
+-525 to +181 uV over the samples against -175 uV without mismatch, so
+the LSB read the difference of two independent draws: over
+``signoff sim model/yield.toml comparator --corner tt --samples 30`` it
+spanned 20.5 to 399.6 uV against 73.5 uV without mismatch. In sample 25
+the two offsets left 12.5 uV, so the +0.5 LSB drive of 6.2 uV lay within
+the comparator's stored offset and that decision failed. The DAC was not
+the cause. In the macro one replica runs every trial, and its offset moves
+the code at which the search ends, not the step between two codes.
+
+The bench now runs one replica through two trials in the logic's order
+(track, hold, sample, test), the first at code 16 and the second at code
+17, and reads each step from the end of the sample to the strobe. On the
+same 30 samples the LSB spans 68.2 to 83.9 uV (mean 75.9 uV, sigma 3.0 uV
+or 4.0%, the DAC's and the replica's mismatch together), sample 25 gives
+77.5 uV, and every decision is right. Without mismatch the LSB is 55.4 to
+96.4 uV over the five corners against 54.5 to 86.3 uV from the two
+copies, since each step now starts from the level that the trial before
+it left, as in the macro.
+
 4. Open points
 ==============
 

@@ -130,12 +130,13 @@ so ngspice's failed measure voided the run instead of reporting the miss.
 The decision time is now measured only after right decisions, so the
 decision rows report such a sample as a miss.
 
-5.3 DAC mismatch is not drawn
------------------------------
+5.3 Sample 25's small step came from the bench
+----------------------------------------------
 
-Sample 25's wrong decision came from the DAC, not the comparator. Its
-replica step for one code at mid code (16 to 17) was 12.5 uV against 73 uV
-without mismatch, so half of it (6.2 uV) lies within its residual offset
-(3.1 uV) and its idle-shift error (3.2 uV). The sweep draws no mismatch of
-the DAC's unit currents, so it leaves out such uneven steps. This stands
-in signoff/pending.
+Sample 25's wrong decision was first laid on the DAC's unit currents. It
+came from the comparator bench, which read the step for one code from two
+independently mismatched copies of the replica (doc/notes/comparator.rst,
+section 3.6). With one replica the step from code 16 to 17 has a sigma of
+4.0% of itself over make model's 30 comparator samples at tt. The sweep
+draws no mismatch of the DAC's unit currents, so its steps are even; this
+stands in signoff/pending.

@@ -154,8 +154,11 @@ sim ss_cold, 1.62 V, -40 C, extracted core: code 01100 (12), Re(Zin) at 1.6 GHz 
 ```
 
 `make cal CORNER=ff TEMP=85` runs the start-up transient with the logic
-and ends with the same kind of line, whose Re(Zin) comes from a 1.6 GHz
-tone on the startup bench. CORNER takes a process letter (tt, ss or ff) or
+and ends with the same kind of line, whose Re(Zin) comes from a 1 mV tone
+at 1.6 GHz on the startup bench. At the same code the two benches give
+Re(Zin) within 0.04 ohm of each other at the five corners, and the
+rin_method bench holds both methods to a known resistor and capacitor
+within 0.2 ohm (doc/notes/benches.rst). CORNER takes a process letter (tt, ss or ff) or
 one of the five named corners of the limits (tt, ss_cold, ss_hot, ff_cold,
 ff_hot). A letter picks the named corner of that process nearest TEMP (the
 cold one without TEMP), and VDD and TEMP then move its conditions. The
