@@ -255,7 +255,7 @@ S2 of section 2 are closed by the fixes of R11 and R14 below.
      - With a fixed booster current A would fall to about 1.9 at ff_hot and
        NF reach 7.1 dB.
      - high
-     - Constant-gm bias (R11). A stays within 2.36 to 2.61 over the
+     - Constant-gm bias (R11). A stays within 2.37 to 2.58 over the
        corners.
      - rows boost_factor, nf
    * - R22

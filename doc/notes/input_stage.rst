@@ -19,7 +19,8 @@ cascode whose gate ``vcas`` holds the booster's V_DS at that of the bias
 diode, and R_L (65 ohm) returns the CG gate to vdd. ``vbn`` is the core
 diode of gm_bias, a constant-gm reference on res_high_po (doc/notes/
 gm_bias.rst), so gm_B follows 1/R and A = gm_B·R_L is a ratio of like
-resistors. A stays within 2.36 to 2.61 over the corners.
+resistors. A stays within 2.37 to 2.58 over the corners (gm_bias bench on
+the schematic, in the run of section 4).
 
 The DAC's coded outputs copy the constant-gm reference's ``icode`` current
 too, so the CG's gm follows R_ref in part over the corners, and the code
@@ -113,30 +114,32 @@ no device noise, so the startup runs over seeds carry no comparator noise.
 ========
 
 The table gives the largest shares of the output noise by device at 0.8 and
-2.4 GHz, from .noise on the whole path at the calibrated code
-(``python3 -m jialna.noise_table build/signoff/jialna/spec/sparam`` after
-``signoff run signoff/jialna.toml``).
-The noise figure is 5.08 and 5.13 dB at tt, 5.74 and 6.30 dB at ss_hot, and
-5.83 and 5.57 dB at ff_hot, at 0.8 and 2.4 GHz.
+2.4 GHz, from .noise on the whole path on the extracted core at the
+calibrated code, in the run ``signoff run signoff/jialna.toml`` of
+2026-12-25 that ended SIGNOFF OPEN (``python3 -m jialna.noise_table
+build/signoff/jialna/spec/sparam``, which sums Magic's fingers by their
+model and nets). The noise figure in that run is 5.32 and 5.26 dB at tt,
+5.89 and 6.46 dB at ss_hot, and 6.15 and 5.71 dB at ff_hot, at 0.8 and
+2.4 GHz.
 
 ==========================  ===========  ===========  ===========
 Device                      tt           ss_hot       ff_hot
                             0.8 / 2.4    0.8 / 2.4    0.8 / 2.4
 ==========================  ===========  ===========  ===========
-CG (xinput.xmcg)            22.9 / 29.8  27.3 / 32.5  22.1 / 28.7
-booster (xinput.xmb)        22.8 / 24.6  27.4 / 26.5  20.1 / 22.1
-R_D (xinput.xrd)            13.1 / 13.0  13.1 / 11.5  11.9 / 12.5
-sink (xinput.xms)           8.9 / 8.6    6.7 / 5.5    9.9 / 10.5
-inductor (xinductor.xm1)    9.3 / 0.8    5.1 / 0.3    10.2 / 1.0
-gain stage (xgain.xm_amp)   6.2 / 8.9    6.4 / 9.9    6.9 / 9.5
-R_L (xinput.xrl)            5.4 / 6.1    5.6 / 5.6    5.5 / 6.3
-inductor load (xmpl)        2.7 / 0.3    1.4 / 0.1    3.2 / 0.4
+CG (xinput.xmcg)            22.2 / 30.1  26.8 / 32.5  21.7 / 29.2
+booster (xinput.xmb)        21.8 / 24.5  26.8 / 26.5  19.5 / 22.1
+R_D (xinput.xrd)            12.4 / 12.6  12.7 / 11.1  11.2 / 12.1
+inductor (xinductor.xm1)    11.5 / 0.8   6.3 / 0.4    12.1 / 1.0
+sink (xinput.xms)           8.2 / 8.2    6.4 / 5.3    8.9 / 10.0
+gain stage (xgain.xm_amp)   6.0 / 9.3    6.3 / 10.4   6.6 / 9.8
+R_L (xinput.xrl)            5.3 / 6.1    5.5 / 5.7    5.4 / 6.3
+inductor load (xmpl)        3.3 / 0.3    1.7 / 0.1    3.8 / 0.4
 ==========================  ===========  ===========  ===========
 
 Shares are in % of the output noise power, the source excluded. The first
 circuit's NF was 7.9 dB at ss_hot, with the booster's current at 1.2 mA
-there. Constant-gm bias now holds A within 2.36 to 2.61 and the booster at
-33.7 to 44.4 mS over the corners (gm_bias bench, same run), and R_D is
+there. Constant-gm bias now holds A within 2.37 to 2.58 and the booster at
+33.5 to 44.7 mS over the corners (gm_bias bench, schematic, same run), and R_D is
 600 ohm against the first circuit's 400 ohm.
 
 5. Design failures

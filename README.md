@@ -45,9 +45,10 @@ schematic or RTL.
 ## 2 Results
 
 The figures below come from the run `signoff run signoff/jialna.toml` of
-2026-12-24 that ended SIGNOFF OPEN (build/signoff/jialna/report.json),
-made on the final design. Every whole-amplifier figure (function, S21,
-S11, NF, Re(Zin), calibration, K, delta, quiet, power) is simulated on the
+2026-12-25 that ended SIGNOFF OPEN (build/signoff/jialna/report.json),
+made on the final design; doc/datasheet.rst is generated from it and is the
+one table of results. Every whole-amplifier figure (function, S21, S11, NF,
+Re(Zin), calibration, K, delta, quiet, power) is simulated on the
 extracted core, lna_core as Magic extracts it from the drawn layout, with
 the bias blocks, replica, comparator, buffer and the logic's drivers as
 schematics. The typical column is tt, 1.8 V and 27 C. The worst column is
@@ -57,44 +58,47 @@ tt.
 
 | Row | Limit | Typical | Worst | Where | Status |
 |---|---|---|---|---|---|
-| function (gain at 1.6 GHz after calibration) | at least 10 dB | 23.7 dB | 22.4 dB | ff_hot | met, extracted core |
-| S21, 0.8 to 2.4 GHz | at least 10 dB | 21.4 dB | 19.5 dB | ss_hot | met, extracted core |
-| S11, 0.8 to 2.4 GHz | at most -7 dB | -14.2 dB | -12.6 dB | ss_hot | met, extracted core |
+| function (gain at 1.6 GHz after calibration) | at least 10 dB | 23.8 dB | 22.5 dB | ff_hot | met, extracted core |
+| S21, 0.8 to 2.4 GHz | at least 10 dB | 21.3 dB | 19.4 dB | ss_hot | met, extracted core |
+| S11, 0.8 to 2.4 GHz | at most -7 dB | -14.1 dB | -12.5 dB | ss_hot | met, extracted core |
 | NF, 0.8 to 2.4 GHz, from .noise | at most 6.5 dB | 5.3 dB | 6.46 dB | ss_hot | met, extracted core |
-| Re(Zin) at 1.6 GHz after calibration | 40 to 62 ohm | 50.4 ohm | 42.4 and 58.5 ohm | ff_cold, ss_hot | met, extracted core |
-| Re(Zin), mismatch | 40 to 62 ohm | | 49.9 to 51.2 ohm | 8 samples | met, extracted core |
+| Re(Zin) at 1.6 GHz after calibration | 40 to 62 ohm | 50.1 ohm | 42.2 and 58.3 ohm | ff_cold, ss_hot | met, extracted core |
+| Re(Zin), mismatch | 40 to 62 ohm | | 49.7 to 50.9 ohm | 8 samples | met, extracted core |
 | calibration time after en | at most 2 us | 1.78 us | 1.78 us | every corner | met, extracted core |
 | Rollett K, 10 MHz to 10 GHz | above 1 | | 1230 | ff_cold | met, extracted core |
 | abs(delta), 10 MHz to 10 GHz | below 1 | | 0.953 | ff_cold | met, extracted core |
 | quiet output after calibration | at most 1 mV | | 8 uV | ss_cold | met, extracted core |
 | power, typical | at most 26 mW | 23.2 mW | | | met, extracted core |
-| IIP3, typical (stretch) | at least -12 dBm | -19.6 dBm | | | missed, extracted core |
-| S11 (stretch) | at most -10 dB | -14.2 dB | -12.6 dB | ss_hot | met, extracted core |
-| core gain, drawn core alone (`signoff run signoff/lna_core.toml`) | at least 10 dB | | 26.4 dB | ff_hot | met, extracted core |
+| IIP3, typical (stretch) | at least -12 dBm | -18.7 dBm | | | missed, extracted core |
+| S11 (stretch) | at most -10 dB | -14.1 dB | -12.5 dB | ss_hot | met, extracted core |
+| core gain, drawn core alone (`signoff run signoff/lna_core.toml`) | at least 10 dB | 28.2 dB | 26.4 dB | ff_hot | met, extracted core |
 
 The calibration at each corner is listed below, from the startup bench of
-the same run on the extracted core. The target is the one that the
-corner's own R_ref sets, measured in the same run.
+the same run on the extracted core, with Re(Zin) from a 1 mV tone at
+1.6 GHz. The target is the one that the corner's own R_ref sets, measured
+in the same run. The centring row's 3% is missed at ss_cold and stands in
+signoff/pending.
 
 | Corner | Code | Re(Zin) before trim (code 10000) | Re(Zin) after trim | Target | Error |
 |---|---|---|---|---|---|
-| tt | 01101 (13) | 48.2 ohm | 50.4 ohm | 50.7 ohm | -0.65% |
-| ss_cold | 01100 (12) | 51.6 ohm | 55.0 ohm | 56.2 ohm | -2.16% |
-| ss_hot | 01011 (11) | 54.1 ohm | 58.5 ohm | 59.0 ohm | -0.82% |
-| ff_cold | 10010 (18) | 43.7 ohm | 42.4 ohm | 42.5 ohm | -0.33% |
-| ff_hot | 10100 (20) | 46.2 ohm | 43.8 ohm | 44.7 ohm | -1.98% |
+| tt | 01101 (13) | 47.7 ohm | 50.1 ohm | 50.7 ohm | -1.17% |
+| ss_cold | 01100 (12) | 50.6 ohm | 54.4 ohm | 56.2 ohm | -3.19% |
+| ss_hot | 01011 (11) | 53.5 ohm | 58.3 ohm | 59.0 ohm | -1.22% |
+| ff_cold | 10010 (18) | 43.4 ohm | 42.2 ohm | 42.5 ohm | -0.66% |
+| ff_hot | 10100 (20) | 46.0 ohm | 43.7 ohm | 44.7 ohm | -2.05% |
 
 The trimmed Re(Zin) follows R_ref, a res_high_po resistor on the die, so
-over the corners of the same run it spans 42.4 to 58.5 ohm against 43.7 to
-54.1 ohm before trim (startup bench, extracted core): the calibration removes the spread of the transistors, temperature
+over the corners of the same run it spans 42.2 to 58.3 ohm against 43.4 to
+53.5 ohm before trim (startup bench, extracted core): the calibration removes the spread of the transistors, temperature
 and mismatch about the corner's own target, not the sheet resistance's
 (datasheet, section 1).
 
 Over the eight mismatch samples at tt the trimmed Re(Zin) has a sigma over
 mean of 0.94% (limit 2%) with codes 10 steps or more from either end, and
-the untrimmed value spreads 46.4 to 48.6 ohm. The gain over eight seeds at
-ss_cold and ss_hot is at least 22.4 dB, and the input resonance lies at
-0.81 to 1.03 GHz. These are extracted-core figures of the same run. The
+the untrimmed value spreads 45.9 to 48.0 ohm. The gain over eight seeds at
+ss_cold and ss_hot is at least 22.6 dB, and the input resonance lies at
+0.81 to 1.03 GHz. At ss_cold the same eight seeds keep a sigma over mean of
+2.10% after trim against 2.56% before it (signoff/pending). These are extracted-core figures of the same run. The
 block rows of that run are schematic, from the block testbenches: the
 replica's error against the main stage is -1.2 to +1.3% at codes 0, 16 and
 31 (limit 1.5%), with the drawn stage's wiring added to the bench; the
@@ -204,7 +208,7 @@ The table below lists the make targets.
 | `make layout` | draws lna_core with gdstk into build/layout/lna_core.gds and writes doc/figures/lna_core_layout.png |
 | `make extract` | Magic's extraction of the drawn core (build/extracted/lna_core.spice), then the sparam and startup benches at tt on it |
 | `signoff run signoff/lna_core.toml` | DRC in KLayout and Magic, LVS, extraction, the core bench at every corner and the planted layout fault |
-| `make model SEEDS=200` | the model bench and the comparator at the five corners, the mismatch, comparator and latch benches with 30 samples at tt, then the calibration yield sweep, written to doc/model/ and doc/figures/model_yield_rin.png (about 15 minutes on 8 cores) |
+| `make model SEEDS=200` | the model bench and the comparator at the five corners, the mismatch, comparator and latch benches with 30 samples at tt, then the calibration yield sweep, written to doc/model/ and doc/figures/model_yield_rin.png (6.5 minutes with JOBS=6 on 8 cores, on 2026-12-25) |
 | `make datasheet` | doc/datasheet.rst and its plots from the last `make signoff` and the last `make model` |
 | `python3 flow/run.py` | the OpenROAD flow of the calibration logic into build/flow/, as the sign-off bench flow runs it |
 
