@@ -154,7 +154,7 @@ whole amplifier on Magic's extraction of the core and runs .sp and .noise
 at the chosen code and at code 10000. It ends with one line, for example
 
 ```
-sim ss_cold, 1.62 V, -40 C, extracted core: code 01100 (12), Re(Zin) at 1.6 GHz from S11 (sparam bench) 50.6 ohm before trim (code 10000), 54.4 ohm after; S21 21.8 dB, S11 -13.7 dB and NF 4.51 dB at their worst over 0.8 to 2.4 GHz; K at least 4.84e+03
+sim ss_cold, 1.62 V, -40 C, extracted core: code 01100 (12), Re(Zin) at 1.6 GHz from S11 (sparam bench) 50.6 ohm before trim (code 10000), 54.4 ohm after; S21 21.7 dB, S11 -13.6 dB and NF 4.51 dB at their worst over 0.8 to 2.4 GHz; K at least 4.84e+03
 ```
 
 `make cal CORNER=ff TEMP=85` runs the start-up transient with the logic
