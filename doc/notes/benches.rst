@@ -140,11 +140,15 @@ median over the samples within 2% of the current's median level.
 ---------------------------
 
 At ss_cold and code 01100 the sparam bench gave Re(Zin) 50.6 ohm before
-trim and 54.4 ohm after, the startup bench 51.6 and 55.0 ohm. The
+trim and 54.4 ohm after, the startup bench 51.6 and 55.0 ohm (extracted
+core, ``signoff run signoff/jialna.toml`` of 2026-12-24, before the change
+below). The
 rin_method bench, a kit network read by both methods against an AC
 current drive, showed both methods right to 0.02 ohm on a linear load, so
 the difference came from the macro under the old tone. Three causes were
-measured on the extracted core, each with decks that differ in it:
+measured on the extracted core with ``signoff sim signoff/jialna.toml
+startup --corner tt`` and ``--corner ss_cold``, each with decks that differ
+in it:
 
 - The 10 mV tone compressed the input stage. At the same code, Re(Zin)
   after trim read 0.27 ohm high at tt and 0.61 ohm high at ss_cold, and
@@ -160,7 +164,8 @@ measured on the extracted core, each with decks that differ in it:
 
 The tone is now 1 mV, en rises at 1 us and the untrimmed window is 950 to
 960 ns, and bpace holds the step near 15 ps in both windows. At the five
-corners the two benches now agree within 0.04 ohm on Re(Zin) before and
+corners of the run ``signoff run signoff/jialna.toml`` of 2026-12-25
+(extracted core) the two benches agree within 0.04 ohm on Re(Zin) before and
 after trim at the same code, and the startup gain lies within 0.04 dB of
 S21 at 1.6 GHz. The rows take Re(Zin) from the startup bench, which runs
 the calibration itself; the sparam bench prints the same figure.
