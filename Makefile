@@ -88,8 +88,9 @@ sim cal: $(COSIM) $(LAYOUT) | build
 build:
 	mkdir -p $@
 
-iip3: $(COSIM) $(LAYOUT)
-	signoff sim $(CONFIG) iip3 --corner tt --samples 0 --out build/iip3
+iip3: $(COSIM) $(LAYOUT) | build
+	signoff sim $(CONFIG) iip3 --corner tt --samples 0 --out build/iip3 | tee build/iip3.log
+	$(PYTHON) -m jialna.report iip3 iip3 build/iip3.log build/iip3
 
 # Each block's shortest bench once at the crossings of the ranges, kept
 # in doc/notes/crossings.rst. Outside CI.
@@ -122,9 +123,11 @@ $(LAYOUT): $(wildcard layout/*.py)
 
 # Magic's extraction of the drawn core, then the whole amplifier's
 # sparam and startup benches at tt on it.
-extract: layout $(COSIM)
+extract: layout $(COSIM) | build
 	signoff extract signoff/lna_core.toml lna_core
-	signoff sim $(CONFIG) sparam startup --corner tt --samples 0 --out build/extract
+	signoff sim $(CONFIG) sparam startup --corner tt --samples 0 --out build/extract | tee build/extract.log
+	$(PYTHON) -m jialna.report extract sparam build/extract.log build/extract
+	$(PYTHON) -m jialna.report extract startup build/extract.log build/extract
 
 # ------------------------------------------------------------------
 # Model and datasheet

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# report.py  One-line summary of a make sim or make cal run
+# report.py  One-line summary of a make sim, cal, iip3 or extract run
 # ------------------------------------------------------------------
 import pathlib
 import re
@@ -67,8 +67,31 @@ def core_source(folder):
     return "extracted core" if extracted else "schematic core"
 
 
+def needed(bench, values, names):
+    for name in names:
+        if name not in values:
+            raise ValueError(f"{bench}: no figure {name}, so the simulation failed")
+
+
+def intercept(values):
+    """The two-tone bench's intercepts, at rf_out and at the gain stage's
+    output, with the slopes of the lines fitted."""
+    needed("iip3", values, ("iip3_dbm", "iip3_fundamental_slope", "iip3_product_slope", "iip3_fit_low_dbm",
+                            "iip3_fit_high_dbm", "iip3_core_dbm"))
+    return (f"IIP3 {values['iip3_dbm']:.1f} dBm at rf_out from lines of slope "
+            f"{values['iip3_fundamental_slope']:.2f} and {values['iip3_product_slope']:.2f} fitted from "
+            f"{values['iip3_fit_low_dbm']:g} to {values['iip3_fit_high_dbm']:g} dBm a tone, "
+            f"{values['iip3_core_dbm']:.1f} dBm at the gain stage's output")
+
+
 def summary(target, text, bench, source, named=None):
     where, values = figures_of(text, bench)
+    if bench == "iip3":
+        needed(bench, values, ("code",))
+        code = int(round(values["code"]))
+        corner, vdd, temp = condition(where, named)
+        return (f"{target} {corner}, {vdd:g} V, {temp:g} C, {source}: code {code:0{CODE_BITS}b} ({code}), "
+                + intercept(values))
     for name in ("code", "rin_untrimmed_ohm", "rin_ohm"):
         if name not in values:
             raise ValueError(f"{bench}: no figure {name}, so the simulation failed")

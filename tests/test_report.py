@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_report.py  The make sim and make cal summary line
+# test_report.py  The summary lines of make sim, cal, iip3 and extract
 # ------------------------------------------------------------------
 import pytest
 
@@ -79,3 +79,20 @@ def test_core_source_from_netlists(tmp_path, name, expected):
 def test_core_source_unknown_fails(tmp_path):
     with pytest.raises(ValueError, match="cannot tell"):
         report.core_source(tmp_path)
+
+
+TWO_TONE = ("iip3 tt: iip3_dbm=-18.659, oip3_dbm=5.0032, iip3_fundamental_slope=0.97732, "
+            "iip3_product_slope=3.0166, iip3_fit_low_dbm=-50, iip3_fit_high_dbm=-38, iip3_core_dbm=-16.452, "
+            "iip3_core_fundamental_slope=0.98721, iip3_core_product_slope=3.0122, code=13\n")
+
+
+def test_intercept_line_names_both_outputs_and_slopes():
+    text = report.summary("iip3", TWO_TONE, "iip3", "extracted core", NAMED)
+    assert text.startswith("iip3 tt, 1.8 V, 27 C, extracted core: code 01101 (13), IIP3 -18.7 dBm at rf_out")
+    assert "slope 0.98 and 3.02 fitted from -50 to -38 dBm a tone" in text
+    assert "-16.5 dBm at the gain stage's output" in text
+
+
+def test_intercept_without_its_fit_fails():
+    with pytest.raises(ValueError, match="no figure iip3_product_slope"):
+        report.summary("iip3", TWO_TONE.replace("iip3_product_slope=3.0166, ", ""), "iip3", "extracted core", NAMED)

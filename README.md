@@ -199,14 +199,14 @@ The table below lists the make targets.
 | `make sim CORNER=ss VDD=1.62 TEMP=-40` | the whole amplifier at transistor level on the extracted core, one run with no mismatch samples: calibration, then S-parameters, .noise and Rollett K at the chosen code and at code 10000 |
 | `make cal CORNER=ff TEMP=85` | the start-up transient with the logic on the extracted core, one run with no mismatch samples |
 | `make help` | lists the targets |
-| `make iip3` | the two-tone test at typical |
+| `make iip3` | the two-tone test at tt on the extracted core after calibration, ending with one line: the intercept at rf_out and at the gain stage's output, with the fitted slopes |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (doc/notes/crossings.rst), outside CI |
 | `make test` | pytest of the measurement code, the model and the datasheet generator, the logic's testbench in Icarus and Verilator, and its reset test in Icarus |
 | `make signoff` | `signoff run signoff/jialna.toml`, every row at every corner |
 | `make gmid` | regenerates the gm/ID tables in gmid/ from ngspice (about 2 minutes) |
 | `make cases` | regenerates the generated test cases in tests/cases/ |
 | `make layout` | draws lna_core with gdstk into build/layout/lna_core.gds and writes doc/figures/lna_core_layout.png |
-| `make extract` | Magic's extraction of the drawn core (build/extracted/lna_core.spice), then the sparam and startup benches at tt on it |
+| `make extract` | Magic's extraction of the drawn core (build/extracted/lna_core.spice), then the sparam and startup benches at tt on it, each ending with its summary line |
 | `signoff run signoff/lna_core.toml` | DRC in KLayout and Magic, LVS, extraction, the core bench at every corner and the planted layout fault |
 | `make model SEEDS=200` | the model bench and the comparator at the five corners, the mismatch, comparator and latch benches with 30 samples at tt, then the calibration yield sweep, written to doc/model/ and doc/figures/model_yield_rin.png (6.5 minutes with JOBS=6 on 8 cores, on 2026-12-25) |
 | `make datasheet` | doc/datasheet.rst and its plots from the last `make signoff` and the last `make model` |
