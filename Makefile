@@ -92,12 +92,14 @@ iip3: $(COSIM) $(LAYOUT) | build
 	signoff sim $(CONFIG) iip3 --corner tt --samples 0 --out build/iip3 | tee build/iip3.log
 	$(PYTHON) -m jialna.report iip3 iip3 build/iip3.log build/iip3
 
-# Each block's shortest bench once at the crossings of the ranges, kept
-# in doc/notes/crossings.rst. Outside CI.
+# Each block's shortest bench and the whole amplifier's sparam and
+# startup benches once at the crossings of the ranges, kept in
+# doc/notes/crossings.rst. Outside CI. signoff sim exits 1, and so make,
+# while a row misses at a crossing; the misses stand in signoff/pending.
 CROSSINGS := ff_hot_1v62,ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,ff_hot_high_rc
 crossings: $(COSIM) $(LAYOUT)
 	signoff sim crossings/crossings.toml gm_bias input_stage active_inductor comparator bias_dac gain_chain \
-	    --corner $(CROSSINGS) --samples 0 --out build/crossings
+	    sparam startup --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 signoff: $(COSIM) $(LAYOUT)
 	signoff run $(CONFIG)

@@ -353,11 +353,12 @@ signoff/pending that holds it while it is open.
    * - R32
      - The crossings were run before the core was drawn.
      - medium
-     - Open. Every block's shortest bench, the comparator and the sparam
-       bench are to run again at the crossings on the final design, after
-       the margins work, with each miss listed.
-     - signoff/pending: crossing rows, which say that they predate the
-       drawn core
+     - Rerun on the drawn design: ``make crossings`` now runs every
+       block's shortest bench and the whole amplifier's sparam and startup
+       benches at the five crossings (doc/notes/crossings.rst). It found
+       the centring missed at the two high_rc crossings (-6.09% and
+       -8.31%). The crossings run again after the margins work.
+     - make crossings; signoff/pending: crossing rows
    * - R33
      - One of make model's comparator samples saw the replica's step for
        one code fall from 73 to 12.5 uV and decided wrongly.

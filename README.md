@@ -111,8 +111,11 @@ signoff/lna_core.toml`, which ended SIGNOFF PASS on the same design.
 Magic extracts 1632 fF of wiring. The layout, its design failures and the
 drawn inductor's own figures are in doc/notes/layout.rst and
 doc/notes/active_inductor.rst, section 6. Rows missed,
-each with its best figure, are in signoff/pending. The crossings of the
-ranges in doc/notes/crossings.rst were run before the core was drawn.
+each with its best figure, are in signoff/pending. At the crossings of the
+ranges (`make crossings` of 2026-12-25, doc/notes/crossings.rst) the
+binding rows hold, but the centring misses at the two crossings of fast
+transistors with high resistors and capacitors (-6.1% and -8.3%), and NF
+reaches 6.42 dB at ss_hot_low_rc; both are in signoff/pending.
 
 In the same run, the model (doc/notes/model.rst), fitted to block runs at
 each corner, agrees with the transistor path on the extracted core within
@@ -200,7 +203,7 @@ The table below lists the make targets.
 | `make cal CORNER=ff TEMP=85` | the start-up transient with the logic on the extracted core, one run with no mismatch samples |
 | `make help` | lists the targets |
 | `make iip3` | the two-tone test at tt on the extracted core after calibration, ending with one line: the intercept at rf_out and at the gain stage's output, with the fitted slopes |
-| `make crossings` | each block's shortest bench at the crossings of the ranges (doc/notes/crossings.rst), outside CI |
+| `make crossings` | each block's shortest bench and the whole amplifier's sparam and startup benches at the crossings of the ranges (doc/notes/crossings.rst), outside CI, about 3 minutes on 8 cores; it exits 1 while a row misses there, as rows do now (signoff/pending) |
 | `make test` | pytest of the measurement code, the model and the datasheet generator, the logic's testbench in Icarus and Verilator, and its reset test in Icarus |
 | `make signoff` | `signoff run signoff/jialna.toml`, every row at every corner |
 | `make gmid` | regenerates the gm/ID tables in gmid/ from ngspice (about 2 minutes) |
