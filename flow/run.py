@@ -177,7 +177,10 @@ def figures(home):
 # ------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------
-def main():
+def main(argv):
+    if len(argv) > 1:
+        print(f"usage: python3 flow/run.py (it takes no argument; {argv[1]!r} was given)", file=sys.stderr)
+        return 2
     home = work_home()
     try:
         run_flow(home)
@@ -193,4 +196,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
