@@ -42,6 +42,20 @@ ifneq ($(filter model,$(MAKECMDGOALS)),)
   endif
 endif
 
+# A variable that the goal does not take would be ignored without a word.
+on_line   = $(strip $(foreach name,$(1),$(if $(filter command line,$(origin $(name))),$(name))))
+goals     := $(or $(MAKECMDGOALS),help)
+ifneq ($(call on_line,CORNER VDD TEMP),)
+  ifneq ($(filter-out sim cal,$(goals)),)
+    $(error make $(filter-out sim cal,$(goals)) takes none of $(call on_line,CORNER VDD TEMP): CORNER, VDD and TEMP are for make sim and make cal)
+  endif
+endif
+ifneq ($(call on_line,SEEDS JOBS),)
+  ifneq ($(filter-out model,$(goals)),)
+    $(error make $(filter-out model,$(goals)) takes none of $(call on_line,SEEDS JOBS): SEEDS and JOBS are for make model)
+  endif
+endif
+
 bench_sim := sparam
 bench_cal := startup
 

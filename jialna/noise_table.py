@@ -14,18 +14,24 @@ def core_cards(netlist):
     """Instance cards of the subcircuit lna_core in a run's netlist, by
     instance name in lower case: Magic's extraction names each finger X1,
     X2, ... so its nets and model say which device of the schematic it is."""
-    cards, inside = {}, False
+    cards, inside, last = {}, False, None
     for line in pathlib.Path(netlist).read_text().splitlines():
         words = line.split()
         if not words:
             continue
         head = words[0].lower()
+        if head.startswith("+"):
+            if last is not None:
+                cards[last] += [word for word in [head[1:]] + words[1:] if word]
+            continue
+        last = None
         if head == ".subckt":
             inside = len(words) > 1 and words[1] == "lna_core"
         elif head == ".ends":
             inside = False
         elif inside and head.startswith("x"):
             cards[head] = words[1:]
+            last = head
     return cards
 
 

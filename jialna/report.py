@@ -86,21 +86,16 @@ def intercept(values):
 
 def summary(target, text, bench, source, named=None):
     where, values = figures_of(text, bench)
-    if bench == "iip3":
-        needed(bench, values, ("code",))
-        code = int(round(values["code"]))
-        corner, vdd, temp = condition(where, named)
-        return (f"{target} {corner}, {vdd:g} V, {temp:g} C, {source}: code {code:0{CODE_BITS}b} ({code}), "
-                + intercept(values))
-    for name in ("code", "rin_untrimmed_ohm", "rin_ohm"):
-        if name not in values:
-            raise ValueError(f"{bench}: no figure {name}, so the simulation failed")
+    needed(bench, values, ("code",))
     code = int(round(values["code"]))
     if not 0 <= code < 2 ** CODE_BITS:
         raise ValueError(f"{bench}: code {code} is outside 0 to {2 ** CODE_BITS - 1}")
     corner, vdd, temp = condition(where, named)
-    line = (f"{target} {corner}, {vdd:g} V, {temp:g} C, {source}: code {code:0{CODE_BITS}b} ({code}), "
-            f"Re(Zin) at 1.6 GHz {METHODS.get(bench, f'({bench} bench)')} "
+    head = f"{target} {corner}, {vdd:g} V, {temp:g} C, {source}: code {code:0{CODE_BITS}b} ({code}), "
+    if bench == "iip3":
+        return head + intercept(values)
+    needed(bench, values, ("rin_untrimmed_ohm", "rin_ohm"))
+    line = (head + f"Re(Zin) at 1.6 GHz {METHODS.get(bench, f'({bench} bench)')} "
             f"{values['rin_untrimmed_ohm']:.1f} ohm before trim (code 10000), {values['rin_ohm']:.1f} ohm after")
     extras = []
     if "s21_min_db" in values and "s11_max_db" in values and "nf_max_db" in values:

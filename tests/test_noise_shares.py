@@ -63,11 +63,12 @@ def test_no_generator_fails():
         sparam_post.device_shares(table)
 
 
-EXTRACTED = """* two fingers of one device, a resistor with a sub-instance, another subcircuit
+EXTRACTED = """* two fingers of one device, a resistor on two lines with a sub-instance, another subcircuit
 .subckt lna_core rf_in cg_out vss
 X1 rf_in gate cg_out vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15
 X2 cg_out gate rf_in vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15
-X3 vdd_d cg_out vss sky130_fd_pr__res_high_po w=4 l=5.5
+X3 vdd_d cg_out vss
++ sky130_fd_pr__res_high_po w=4 l=5.5
 .ends
 .subckt other a b
 X1 a b vss sky130_fd_pr__res_high_po w=1 l=1

@@ -173,7 +173,9 @@ summary line names the corner, supply and temperature that ran and whether
 the core was extracted. A CORNER that is not one of these, a VDD outside
 1.62 to 1.98 V, a TEMP outside -40 to 85 C, or a SEEDS or JOBS of `make
 model` that is not a positive whole number stops make with one line before
-anything is built or simulated, for example
+anything is built or simulated. So does CORNER, VDD or TEMP given to any
+target but sim and cal, or SEEDS or JOBS given to any but model, since the
+target would ignore it. For example
 
 ```
 Makefile:33: *** VDD=3 is outside the specification's range of 1.62 to 1.98 V.  Stop.
