@@ -2,6 +2,13 @@
 Active inductor
 ===============
 
+Figures in this note are simulated on the schematic with the block's own
+bench unless the text says extracted or names a run. Those of a former design were
+read before its fix; those of the present design that name no run were
+read before the core was drawn and are not rerun for this note. The
+datasheet holds the present figures of every row, from the latest sign-off
+run.
+
 1. Design
 =========
 

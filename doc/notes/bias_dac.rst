@@ -39,6 +39,10 @@ vdd, vss           supply
 2. Design notes
 ===============
 
+The figures of a former design below come from its block bench on the
+schematic before each fix; those of the present design from the same bench
+in ``signoff run signoff/jialna.toml`` of 2026-12-25, also on the schematic.
+
 2.1 Output matching
 -------------------
 
@@ -57,7 +61,7 @@ rose towards vdd in that gap and emptied into the output when the switch
 closed, which gave a 34 uA spike on ``i_cg`` and, at ff_hot, a 0.08 uA tail
 that took 15 ns to fall below 0.1 LSB. Both switch gates are now driven by
 inverters with a weak PMOS, so every switch closes before its partner opens,
-and the step settles within 3.4 ns at every corner.
+and the step settles within 3.3 ns at every corner.
 
 2.3 Operating point of the settling run
 ---------------------------------------

@@ -2,6 +2,13 @@
 Calibration loop
 =====================
 
+Figures in this note are simulated on the schematic with the block's own
+bench unless the text says extracted or names a run. Those of a former design were
+read before its fix; those of the present design that name no run were
+read before the core was drawn and are not rerun for this note. The
+datasheet holds the present figures of every row, from the latest sign-off
+run.
+
 1 Design
 ========
 
@@ -57,10 +64,14 @@ The analog cells have the ports below.
 =========  =========================================  ==========================
 Cell       Ports                                      Supply current
 =========  =========================================  ==========================
-preamp     inp inn sample outp outn en vdd vss        192 uA with en high, under
-                                                      1 uA with en low
+preamp     inp inn sample outp outn en vdd vss        2.7 to 5.0 mA with en
+                                                      high, under 1 uA with en
+                                                      low
 strongarm  inp inn strobe out vdd vss                 dynamic only
 =========  =========================================  ==========================
+
+The supply currents are from the comparator bench on the schematic at the
+five corners, in ``signoff run signoff/jialna.toml`` of 2026-12-25.
 
 3 Sequence
 ==========
@@ -113,7 +124,7 @@ the hd buffers are supplied by signoff.
    + test strobe done vdd vss jialna_cal
 
 Any deck that contains the comparator must set ``.option reltol=1e-4``
-(section 6.5).
+(section 5.5).
 
 5 Design notes
 ==============
@@ -145,7 +156,11 @@ half of the transmission gate conducts well, and the booster's gate with its
 2 pF did not settle within the trial cycle after a code step, so the held
 bias was left from the previous code. The input_stage bench could not show
 it, since it starts from an operating point. The switch is now 4 um NMOS
-and 8 um PMOS, and the search ends within 0.5% of its target at ss_cold.
+and 8 um PMOS. With it the search ended within 0.5% of its target at
+ss_cold on the schematic core, read with the startup bench's former 10 mV
+tone. On the extracted core, read with the 1 mV tone, it ends 3.19% under
+its target at ss_cold (startup bench, ``signoff run signoff/jialna.toml``
+of 2026-12-25), which signoff/pending lists as row rin_centring.
 
 5.4 Strobe 25 ns after the test current
 ---------------------------------------
@@ -172,6 +187,10 @@ The following have not been run or are not yet covered:
 
 - The latch's own noise, divided by the preamplifier gain of about 2000, is
   left out of cmp_noise_lsb.
+- The centring at ss_cold, at the slow corners' mismatch seeds and at the
+  crossings of fast transistors with high resistors and capacitors misses
+  the centring row's 3% (signoff/pending: rin_centring,
+  rin_calibration_slow, crossing_rin_centring).
 - The DAC's unit currents under mismatch: the model's yield sweep draws
   none of them (doc/notes/model.rst, section 5.3), and no bench measures
   the steps at the carries into bits 3 and 4. The Verilator and reset

@@ -73,6 +73,10 @@ coupling capacitor  cap_mim_m3_1, 22 um x 22 um (1 pF) in the testbench
 2. Design notes
 ===============
 
+The figures of a former design below come from its block bench on the
+schematic before each fix; those of the present design from the same bench
+in ``signoff run signoff/jialna.toml`` of 2026-12-25, also on the schematic.
+
 2.1 Diode of one finger
 -----------------------
 
@@ -117,7 +121,7 @@ a tail of about 0.4 mV with a 14 ns time constant came back through the
 mirror gate, which carries roughly 4 pF of L = 1 um PMOS gate. A mirror at L = 0.5
 um recovered in 13 to 18 ns but raised the supply change to 7.0 to 7.7%. The
 50 ns filter on the degenerated device's gate keeps the kick out of the loop,
-and recovery now takes 4.3 to 7.0 ns on either edge at every corner.
+and recovery now takes 4.3 to 7.1 ns on either edge at every corner.
 
 2.6 Start-up
 ------------
