@@ -430,3 +430,9 @@ node y. The band setting is not built yet, so its findings stand open.
        CPU time a run at the five corners, with the same code.
      - CI's printed wall time; the startup bench's run times in
        doc/notes/benches.rst
+   * - R39
+     - A held code misses NF or Re(Zin) once the supply moves, and en
+       0.8 us after power-up lands three codes off at ss_cold.
+     - medium
+     - Datasheet: recalibrate after a change, en 3 us after power-up.
+     - startup_ramp: code_shift

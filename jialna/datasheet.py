@@ -47,7 +47,10 @@ CORE_FIGURES = {"area_um2": ("Area", "um²"), "width_um": ("Width", "um"),
 WHERE_CORNER    = re.compile(r"^(?P<corner>\w+)$")
 WHERE_SAMPLE    = re.compile(r"^(?P<corner>\w+) sample (?P<sample>\d+)$")
 WHERE_STATISTIC = re.compile(r"^(?P<corner>\w+), (?P<statistic>\S+) of (?P<count>\d+) samples$")
+WHERE_AT        = re.compile(r"^(?P<corner>\w+) (?P<at>\w+=\S+(?: \w+=\S+)*)$")
 VALUES_HEADER   = ["row", "where", "value", "unit", "netlist"]
+POWER_UP_ROW    = "power_up_code"
+POWER_UP_WAIT   = re.compile(r"^(\d+(?:\.\d+)?)u$")
 
 
 class InputError(Exception):
@@ -63,6 +66,7 @@ class Value:
     sample: int | None = None
     statistic: str | None = None
     count: int | None = None
+    at: str | None = None
 
 
 @dataclasses.dataclass
@@ -244,6 +248,9 @@ def parse_where(where):
     match = WHERE_STATISTIC.match(where)
     if match:
         return {"corner": match["corner"], "statistic": match["statistic"], "count": int(match["count"])}
+    match = WHERE_AT.match(where)
+    if match:
+        return {"corner": match["corner"], "at": match["at"]}
     match = WHERE_CORNER.match(where)
     if match:
         return {"corner": match["corner"]}
@@ -370,7 +377,8 @@ def row_lines(row, values, config, pending, source):
                 where = corner
             add(where, None, "", None, present=False)
         for value in plain:
-            add(corner, value.value, number(value.value), margin(value.value, low, high))
+            where = f"{corner}, {value.at}" if value.at else corner
+            add(where, value.value, number(value.value), margin(value.value, low, high))
         for value in statistics:
             add(f"{corner}, {value.statistic} of {value.count} samples", value.value,
                 number(value.value), margin(value.value, low, high))
@@ -703,9 +711,10 @@ def reference_tracking(lines_by_row):
         f"({source}, rows rin and rin_untrimmed)"
         + (", a wider spread, as the value before calibration follows the sheet only in part."
            if wider else "."),
-        "The calibration removes the spread of the transistors, of temperature and of mismatch",
-        "about the target that the corner's own R_ref sets (rows rin_centring and rin_sigma), not",
-        "the spread of the sheet resistance. A receiver that needs a tighter match across process",
+        "At the supply and temperature at which it runs, the calibration removes the spread of the",
+        "transistors and of mismatch about the target that the corner's own R_ref sets (rows",
+        "rin_centring and rin_sigma), not the spread of the sheet resistance, and it does not follow",
+        "a later change of supply or temperature (section 2). A receiver that needs a tighter match across process",
         "needs a reference that does not follow the sheet, such as a resistor off the die.")
 
 
@@ -721,7 +730,31 @@ def section_conditions(config):
         "with low values.")
     rows = [[corner["name"], corner["process"], number(corner["vdd"]), number(corner["temp"]),
              corner.get("res", "typical"), corner.get("cap", "typical")] for corner in corners]
-    return text + table(["Corner", "Process", "Supply (V)", "Temperature (C)", "Resistors", "Capacitors"], rows)
+    text += table(["Corner", "Process", "Supply (V)", "Temperature (C)", "Resistors", "Capacitors"], rows)
+    text += paragraph(
+        "The code found at start-up is held. The figures of section 3 hold at the supply and",
+        "temperature at which the calibration ran. After the supply or the temperature moves, the",
+        "calibration must be run again by taking en low and then high, because a code found at one",
+        "end of the supply range fails the NF and Re(Zin) limits at the other.")
+    return text + power_up_wait(config)
+
+
+def power_up_wait(config):
+    """The wait from power-up to en, as the row power_up_code runs it."""
+    row = next((row for row in config["rows"] if row["name"] == POWER_UP_ROW), None)
+    wait = (row or {}).get("at", {}).get("en_wait")
+    match = POWER_UP_WAIT.match(wait) if isinstance(wait, str) else None
+    if match is None:
+        raise InputError(f"the row {POWER_UP_ROW} must set en_wait in microseconds, such as \"3u\", "
+                         f"in its at table (found {wait!r})")
+    return paragraph(
+        f"en must rise at least {match.group(1)} us after vdd and iref reach their final values. The",
+        "bias DAC's reference node carries the gates of every DAC source, and only the icode copy",
+        "pulls it, so the coded currents settle about 2 us after power-up. An earlier en lands on a",
+        "wrong code at ss_cold, where the least wait that landed on the settled die's code was",
+        "1.2 us (calibration loop note, section 3). The row",
+        f"{POWER_UP_ROW} holds the search at this wait after a 1 us supply ramp at ss_cold (section",
+        "3.2).")
 
 
 def section_characteristics(config, lines, report, values, root, command):

@@ -207,3 +207,41 @@ def test_reference_tracking_narrower_spread_not_called_wider():
 def test_reference_tracking_without_corners_says_so():
     text = datasheet.reference_tracking({"rin": _lines([("tt", 50.0)])})
     assert "is not given" in _flat(text)
+
+
+# ------------------------------------------------------------------
+# Conditions of a row and the wait from power-up
+# ------------------------------------------------------------------
+
+def test_row_conditions_are_kept_in_where(project):
+    lines = lines_of(project, "gain,ss en_wait=3u,12,dB,schematic\n")
+    line = lines[("gain", "ss, en_wait=3u")]
+    assert line.value == 12.0
+    assert line.margin == pytest.approx(2.0)
+
+
+def test_two_row_conditions_parse():
+    assert datasheet.parse_where("ss_cold en_wait=3u vdd=1.8") == {"corner": "ss_cold", "at": "en_wait=3u vdd=1.8"}
+
+
+def _wait_config(at):
+    row = {"name": datasheet.POWER_UP_ROW, "figure": "startup_ramp.code_shift", "max": 1}
+    if at is not None:
+        row["at"] = at
+    return {"rows": [row]}
+
+
+def test_power_up_wait_from_the_row():
+    text = _flat(datasheet.power_up_wait(_wait_config({"en_wait": "3u"})))
+    assert "en must rise at least 3 us after vdd and iref reach their final values" in text
+
+
+@pytest.mark.parametrize("at", [None, {}, {"en_wait": "3000n"}, {"en_wait": 3e-6}, {"en_wait": "3 u"}])
+def test_power_up_wait_missing_or_unread_fails(at):
+    with pytest.raises(datasheet.InputError, match="must set en_wait in microseconds"):
+        datasheet.power_up_wait(_wait_config(at))
+
+
+def test_power_up_wait_without_the_row_fails():
+    with pytest.raises(datasheet.InputError, match="power_up_code"):
+        datasheet.power_up_wait({"rows": []})

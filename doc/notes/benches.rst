@@ -66,6 +66,16 @@ kit network (res_high_po of about 51 ohm, a MIM of about 117 fF and the
 bench does, and by an AC current drive, and each method must lie within
 0.2 ohm of the AC value at every corner.
 
+The startup_ramp bench is a command too
+(``python3 -m jialna.startup_ramp_run``). It runs bench/startup_ramp.sp
+twice under one header, so both runs draw the same mismatch. In the first,
+vdd and iref ramp from zero in 1 us and en rises once. In the second, the
+supply starts settled and en rises twice, since the operating point leaves
+the idle replica in a state that no powered die has (calibration loop note,
+section 3). code_shift is the distance between the code after power-up and
+the settled die's second code. en follows the ramp by the row's en_wait, or
+by ``--at en_wait=`` of ``signoff sim``.
+
 The iip3 bench is a command too
 (``python3 -m jialna.iip3_run``). It takes the code from the same
 calibration deck and sweeps two tones at 1.58 and 1.62 GHz from -50 to

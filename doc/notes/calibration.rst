@@ -106,6 +106,51 @@ With en low after done, code and done are held, and a new rising edge starts
 again from 10000. A falling en during the search aborts it, with code at
 10000 and every other output low.
 
+The code found at start-up is held. The datasheet's figures hold at the
+supply and temperature at which the calibration ran. After the supply or
+the temperature moves, the calibration must be run again by taking en low
+and then high, because a code found at one end of the supply range fails
+the NF and Re(Zin) limits at the other.
+
+After power-up, en must rise at least 3 us after vdd and iref reach their
+final values. The bias DAC's reference node cgate carries the gates of the
+diode xm_cdiode and of every coded and base source, all at l = 8 um, and
+only the icode copy xm_ccopy pulls it down from vdd. The coded currents
+therefore come up well after icode does, and an earlier en lets the first
+trials judge a replica with no sink current. At ss_cold the search then
+lands on a wrong code.
+
+The table below gives the search at ss_cold after vdd and iref ramp from
+zero in 1 us, with rst_n released 0.5 us after the ramp and en at the wait
+given. It comes from ``signoff sim signoff/jialna.toml startup_ramp
+--corner ss_cold --at en_wait=0.8u,1u,1.2u,1.5u,2u`` and, for 3 us, from
+the same command without ``--at``, which runs the row's own wait, both of
+2026-12-25 on the extracted core. The reference is the same die calibrated
+twice on a settled supply, whose second search ends on 01101 (13). The
+documented 3 us is two and a half times 1.2 us, the least wait that lands
+on that code. The row power_up_code keeps the 3 us case within one code.
+
+==========  ===============  ==========  ==========
+Wait (us)   i_cg at en (V)   Code        Off by
+==========  ===============  ==========  ==========
+0.8         0.04             10000 (16)  3
+1.0         0.04             01110 (14)  1
+1.2         0.35             01101 (13)  0
+1.5         0.96             01101 (13)  0
+2.0         0.978            01101 (13)  0
+3.0         0.978            01101 (13)  0
+==========  ===============  ==========  ==========
+
+i_cg settles at 0.978 V. At tt and ff_cold an en 0.6 us after the ramp
+still landed on the settled code, with i_cg at 0.43 and 0.49 V at the edge
+(same bench, same day).
+
+The first search on the settled supply ends on 01100 (12), the code of the
+startup bench, and not on 01101. Every other bench starts from the
+operating point, which leaves the idle replica's floating nodes where no
+powered die has them. A second search of the same die and the search after
+power-up both end on 01101. This stands in signoff/pending.
+
 4 Using jialna_cal in a deck
 ============================
 

@@ -89,9 +89,12 @@ signoff/pending.
 
 The trimmed Re(Zin) follows R_ref, a res_high_po resistor on the die, so
 over the corners of the same run it spans 42.2 to 58.3 ohm against 43.4 to
-53.5 ohm before trim (startup bench, extracted core): the calibration removes the spread of the transistors, temperature
-and mismatch about the corner's own target, not the sheet resistance's
-(datasheet, section 1).
+53.5 ohm before trim (startup bench, extracted core). At the supply and
+temperature at which it runs, the calibration removes the spread of the
+transistors and of mismatch about the corner's own target, not the sheet
+resistance's (datasheet, section 1). The code is then held, and the
+calibration must be run again after the supply or temperature moves
+(datasheet, section 2).
 
 Over the eight mismatch samples at tt the trimmed Re(Zin) has a sigma over
 mean of 0.94% (limit 2%) with codes 10 steps or more from either end, and
