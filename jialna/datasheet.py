@@ -714,8 +714,9 @@ def reference_tracking(lines_by_row):
         "At the supply and temperature at which it runs, the calibration removes the spread of the",
         "transistors and of mismatch about the target that the corner's own R_ref sets (rows",
         "rin_centring and rin_sigma), not the spread of the sheet resistance, and it does not follow",
-        "a later change of supply or temperature (section 2). A receiver that needs a tighter match across process",
-        "needs a reference that does not follow the sheet, such as a resistor off the die.")
+        "a later change of supply or temperature (section 2). A receiver that needs a tighter match",
+        "across process needs a reference that does not follow the sheet, such as a resistor off",
+        "the die.")
 
 
 def section_conditions(config):
@@ -748,11 +749,11 @@ def power_up_wait(config):
         raise InputError(f"the row {POWER_UP_ROW} must set en_wait in microseconds, such as \"3u\", "
                          f"in its at table (found {wait!r})")
     return paragraph(
-        f"en must rise at least {match.group(1)} us after vdd and iref reach their final values. The",
-        "bias DAC's reference node carries the gates of every DAC source, and only the icode copy",
-        "pulls it, so the coded currents settle about 2 us after power-up. An earlier en lands on a",
-        "wrong code at ss_cold, where the least wait that landed on the settled die's code was",
-        "1.2 us (calibration loop note, section 3). The row",
+        f"After power-up, en must rise at least {match.group(1)} us after vdd and iref reach their final",
+        "values. The bias DAC's reference node carries the gates of every DAC source, and only the",
+        "icode copy pulls it, so the coded currents settle about 2 us after the supply. An earlier",
+        "en lands on a wrong code at ss_cold, where the least wait that landed on the settled die's",
+        "code was 1.2 us (calibration loop note, section 3). The row",
         f"{POWER_UP_ROW} holds the search at this wait after a 1 us supply ramp at ss_cold (section",
         "3.2).")
 

@@ -233,7 +233,7 @@ def _wait_config(at):
 
 def test_power_up_wait_from_the_row():
     text = _flat(datasheet.power_up_wait(_wait_config({"en_wait": "3u"})))
-    assert "en must rise at least 3 us after vdd and iref reach their final values" in text
+    assert "After power-up, en must rise at least 3 us after vdd and iref reach their final values" in text
 
 
 @pytest.mark.parametrize("at", [None, {}, {"en_wait": "3000n"}, {"en_wait": 3e-6}, {"en_wait": "3 u"}])
