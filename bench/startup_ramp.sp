@@ -22,7 +22,7 @@
 .param en_at    = {ramp_end + power_wait}
 .param en_off   = {en_at + 2u}
 .param en_again = {en_off + 0.3u}
-.param stop_at  = {en_at + 2.2u + (1 - ramp) * 2.3u}
+.param stop_at  = {en_at + 2.2u + (1 - ramp) * (en_again - en_at)}
 .csparam stop_at = {stop_at}
 
 * ------------------------------------------------------------------

@@ -432,7 +432,7 @@ node y. The band setting is not built yet, so its findings stand open.
        doc/notes/benches.rst
    * - R39
      - A held code misses NF or Re(Zin) once the supply moves, and en
-       0.8 us after power-up lands three codes off at ss_cold.
+       0.8 us after power-up lands three codes off at ss_cold (extracted).
      - medium
      - Datasheet: recalibrate after a change, en 3 us after power-up.
      - startup_ramp: code_shift

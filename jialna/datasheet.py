@@ -751,11 +751,11 @@ def power_up_wait(config):
     return paragraph(
         f"After power-up, en must rise at least {match.group(1)} us after vdd and iref reach their final",
         "values. The bias DAC's reference node carries the gates of every DAC source, and only the",
-        "icode copy pulls it, so the coded currents settle about 2 us after the supply. An earlier",
-        "en lands on a wrong code at ss_cold, where the least wait that landed on the settled die's",
-        "code was 1.2 us (calibration loop note, section 3). The row",
-        f"{POWER_UP_ROW} holds the search at this wait after a 1 us supply ramp at ss_cold (section",
-        "3.2).")
+        "icode copy pulls it. An earlier en lands on a wrong code at ss_cold, where the coded",
+        "currents settled about 2 us after a 1 us supply ramp and the least wait that landed on the",
+        "settled die's code was 1.2 us (startup_ramp bench on the extracted core, run named in the",
+        f"calibration loop note, section 3). The row {POWER_UP_ROW} holds the search at this wait",
+        "after the same ramp at ss_cold (section 3.2).")
 
 
 def section_characteristics(config, lines, report, values, root, command):

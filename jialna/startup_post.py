@@ -49,6 +49,14 @@ def reference_ohm(table, start, stop):
     return float(np.median(voltage[settled] / current[settled]))
 
 
+def code_at(table, index, half):
+    """The code that the logic drives at one sample, MSB first."""
+    code = 0
+    for name in CODE_BITS:
+        code = 2 * code + int(table[name][index] > half)
+    return code
+
+
 def figures(table, vdd):
     time = table["time"]
     half = vdd / 2
@@ -68,10 +76,7 @@ def figures(table, vdd):
         raise measure.MeasurementError("the trimmed tone window starts before done")
 
     # chosen code, read at the end of the quiet window
-    end = np.searchsorted(time, quiet_stop)
-    code = 0
-    for name in CODE_BITS:
-        code = 2 * code + int(table[name][end] > half)
+    code = code_at(table, np.searchsorted(time, quiet_stop), half)
 
     supply = -table["i(vsupply)"]
     rin = measure.real_impedance_ohm(time, table["v(src)"], table["i(vsense)"], TONE_HZ, TRIMMED_START_S)

@@ -11,12 +11,11 @@ from typing import NamedTuple
 
 import numpy as np
 
-from jialna import measure, sparam_run
+from jialna import measure, sparam_run, startup_post
 
 DECK = sparam_run.ROOT / "bench" / "startup_ramp.sp"
-CODE_BITS = ["v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
 BIAS_NODE = "v(xdut.i_cg)"
-COLUMNS = ["time", "v(done)", "v(en)"] + CODE_BITS + [BIAS_NODE]
+COLUMNS = ["time", "v(done)", "v(en)"] + startup_post.CODE_BITS + [BIAS_NODE]
 DONE_LEAST_S = 50e-9
 SPICE_TIME = re.compile(r"^\d+(\.\d*)?(e-?\d+)?[un]?$")
 
@@ -27,12 +26,6 @@ class Calibration(NamedTuple):
     bias_at_enable_v: float
 
 
-def rising_edges(time, values, level):
-    above = values > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    return [float(np.interp(level, values[k:k + 2], time[k:k + 2])) for k in index]
-
-
 def calibrations(table, vdd, what):
     """One calibration for every rising edge of en: the code that its
     search ends on, read where en falls again or the run ends, and the
@@ -40,25 +33,24 @@ def calibrations(table, vdd, what):
     time = table["time"]
     half = vdd / 2
     enable = table["v(en)"]
-    starts = rising_edges(time, enable, half)
-    if not starts:
-        raise measure.MeasurementError(f"{what}: en never rises")
     found = []
-    for number, start in enumerate(starts, 1):
+    start = measure.first_crossing(time, enable, half)
+    if start is None:
+        raise measure.MeasurementError(f"{what}: en never rises")
+    while start is not None:
+        number = len(found) + 1
         stop = measure.first_crossing(time, enable, half, after=start, rising=False)
-        stop = time[-1] if stop is None else stop
+        end = time[-1] if stop is None else stop
         done = measure.first_crossing(time, table["v(done)"], half, after=start)
-        if done is None or done > stop:
+        if done is None or done > end:
             raise measure.MeasurementError(f"{what}: done never rises after en edge {number}, "
                                            "so the calibration did not finish")
-        if stop - done < DONE_LEAST_S:
+        if end - done < DONE_LEAST_S:
             raise measure.MeasurementError(
                 f"{what}: en edge {number} leaves under {DONE_LEAST_S * 1e9:.0f} ns after done")
-        read = np.searchsorted(time, stop - DONE_LEAST_S / 2)
-        code = 0
-        for name in CODE_BITS:
-            code = 2 * code + int(table[name][read] > half)
+        code = startup_post.code_at(table, np.searchsorted(time, end - DONE_LEAST_S / 2), half)
         found.append(Calibration(code, start, float(np.interp(start, time, table[BIAS_NODE]))))
+        start = None if stop is None else measure.first_crossing(time, enable, half, after=stop)
     return found
 
 

@@ -95,6 +95,9 @@ A single sparam deck that ran .sp after the calibration transient stopped
 with "This VVP simulation has already run and can not be reused", because
 the Icarus co-simulation starts again for every analysis. The calibration
 and the small-signal runs were therefore split into two decks.
+A second transient after ``alterparam`` and ``reset`` fails the same way
+(the d_cosim instance reports 4/0 inputs and 11/0 outputs), so the
+startup_ramp bench runs its two supplies as two ngspice runs.
 
 2.2 Comparison operators in control blocks
 ------------------------------------------
@@ -179,3 +182,15 @@ corners of the run ``signoff run signoff/jialna.toml`` of 2026-12-25
 after trim at the same code, and the startup gain lies within 0.04 dB of
 S21 at 1.6 GHz. The rows take Re(Zin) from the startup bench, which runs
 the calibration itself; the sparam bench prints the same figure.
+
+2.9 Settled start of the power-up bench
+---------------------------------------
+
+The first startup_ramp bench judged the search after power-up against the
+first search on a settled supply, as the startup bench runs it. At ss_cold
+the shift then read one code at every wait from 1.2 to 10 us, with i_cg
+equal in both runs at the en edge. The two runs differed in the idle
+replica's floating nodes, which the operating point sets and a powered die
+never reaches, and the second search of the settled die lands on the
+power-up code. The bench now raises en twice on the settled supply and
+judges against the second search (calibration loop note, section 3).

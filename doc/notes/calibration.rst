@@ -143,7 +143,8 @@ Wait (us)   i_cg at en (V)   Code        Off by
 
 i_cg settles at 0.978 V. At tt and ff_cold an en 0.6 us after the ramp
 still landed on the settled code, with i_cg at 0.43 and 0.49 V at the edge
-(same bench, same day).
+(``signoff sim signoff/jialna.toml startup_ramp --corner tt,ff_cold
+--at en_wait=0.6u`` of 2026-12-25, extracted core).
 
 The first search on the settled supply ends on 01100 (12), the code of the
 startup bench, and not on 01101. Every other bench starts from the
